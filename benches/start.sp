@@ -7,7 +7,7 @@ vpdb_w pdb_w_src 0 pwl(0 0 10u 0 10.005u {vdd})
 rpd_w pd_w_src pd_w 1k
 rpdb_w pdb_w_src pdb_w 1k
 xheader_w vdda_w vsw_w pd_w header
-xref_w vsw_w 0 pd_w pdb_w pb_w pc_w nc_w ng_w ref
+xref_w vsw_w 0 pd_w pdb_w pb_w pc_w ng_w ng_w ref
 xstartup_w vsw_w 0 pd_w pdb_w pb_w pc_w ng_w alive_w startup
 
 * ramp: pd low, vdda from 0 to vdd in 1 ms
@@ -16,7 +16,7 @@ vpdb_r pdb_r_src 0 pwl(0 0 1m {vdd})
 rpd_r 0 pd_r 1k
 rpdb_r pdb_r_src pdb_r 1k
 xheader_r vdda_r vsw_r pd_r header
-xref_r vsw_r 0 pd_r pdb_r pb_r pc_r nc_r ng_r ref
+xref_r vsw_r 0 pd_r pdb_r pb_r pc_r ng_r ng_r ref
 xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r ng_r alive_r startup
 
 * unit copies measured at 0.5 v, and the gates of 134 units on pb and pc

@@ -1,4 +1,4 @@
-.subckt startup VDD VSS PD PDB PB PC NG ALIVE
+.subckt startup VDD VSS PD PDB PB PC LA ALIVE
 
 * kick, charged through the pdb edge or the supply ramp
 * no static pull-up on kick, so the cell draws only the replica unit once the core runs
@@ -9,19 +9,19 @@ xmkoff kick sense vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.
 * injector pulls pc down until kick is cleared, which opens the diode stack of the core
 xminj pc kick vss vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ microamps at full kick, small leakage on pc once off
 
-* replica unit against a fraction of a unit from ng
+* replica unit against a fraction of a unit from la
 * sense rises only once a cascoded unit delivers its current with its drain above the inverter trip
 xmru ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ one unit
 xmrc sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
 * sink of about 0.4 unit, a stack of wide devices because a single narrow one drifts to twice a unit when fast and hot
-xmrs1 sense ng sk1 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs2 sk1 ng sk2 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs3 sk2 ng sk3 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs4 sk3 ng sk4 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs5 sk4 ng sk5 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs6 sk5 ng sk6 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs7 sk6 ng sk7 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs8 sk7 ng vss vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs1 sense la sk1 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs2 sk1 la sk2 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs3 sk2 la sk3 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs4 sk3 la sk4 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs5 sk4 la sk5 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs6 sk5 la sk6 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs7 sk6 la sk7 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+xmrs8 sk7 la vss vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
 
 xmrd1 sense pd reset vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ power-down reset, stacked because one device leaked more than a unit when fast and hot
 xmrd2 reset pd vss vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
