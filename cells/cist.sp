@@ -1,38 +1,54 @@
-* cist
+.subckt cist VDD VSS VC VBOT PB PC HYS OUT OUTB
 
-.subckt cist VDD VSS VC VBOT PB PC HYS PD OUT OUTB
+* reference side, a copy of the bottom diode at 5 na
+* both halves are 1/8 in 1u segments, so the trip sits where vc meets vbot
+xmr1 mr1 VBOT VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr2 mr2 VBOT mr1 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr3 mr3 VBOT mr2 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr4 mr4 VBOT mr3 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr5 mr5 VBOT mr4 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr6 mr6 VBOT mr5 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr7 mr7 VBOT mr6 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmr8 nd VBOT mr7 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmnd nd nd VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=2.2u pd=2.2u $ 130 na/sq at 5 na
 
-* reference current, two units
-xmrm1 rm1 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit
-xmrc1 sense PC rm1 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit cascode
-xmrm2 rm2 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit
-xmrc2 sense PC rm2 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit cascode
+* sense side
+xms1 ms1 VC VDD VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms2 ms2 VC ms1 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms3 ms3 VC ms2 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms4 ms4 VC ms3 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms5 ms5 VC ms4 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms6 ms6 VC ms5 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms7 ms7 VC ms6 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xms8 sense VC ms7 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmk sense nd VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=2.2u pd=2.2u $ copy of xmnd, at the same vds when balanced
 
-* sense device
-xmsense sense VC VSS VSS sg13_lv_nmos w=1u l=1u m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 8 swing units, 1.25 nA at V_BOT
-
-* hysteresis, a quarter of HYS while OUT is low
-xmhcol HYS HYS VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ column diode
-xmh1 h1 HYS VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ four in series for a 1:4 copy
-xmh2 h2 HYS h1 VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-xmh3 h3 HYS h2 VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-xmh4 h4 HYS h3 VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-xmhs sense OUTB h4 VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small to keep the sense node light
+* hysteresis, steered in only once out is high
+* before the trip the tap runs into a dummy column diode, so the trip point does not move with the code
+xmhon sense OUTB HYS VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmhoff hd OUT HYS VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmh1 hd hd h1 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device, four in series as one column string
+xmh2 h1 hd h2 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmh3 h2 hd h3 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmh4 h3 hd VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * gain stage
-xmg gain sense VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ trips near 0.25 V on the sense node
-xmgm gm PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit load
-xmgc gain PC gm VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit cascode
+* 0.15/4 leaks under 0.5 na at vgs = 0 when fast and hot, a fifth of its load
+xmg gain sense VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmgu1 g1 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ four units of load
+xmgc1 gain PC g1 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmgu2 g2 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmgc2 gain PC g2 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmgu3 g3 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmgc3 gain PC g3 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmgu4 g4 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmgc4 gain PC g4 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
 
 * output inverters
-xmon OUT gain VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum load on the gain node
-xmop OUT gain VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ same
-xmobn OUTB OUT VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum
-xmobp OUTB OUT VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum
-
-* power-down clamps
-xmpds sense PD VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ holds OUT low while the units are off
-xmpdh HYS PD VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long channel, off-state leakage far below 1 nA
+xmon OUT gain VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long against crowbar on the slow gain node
+xmop OUT gain VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmobn OUTB OUT VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmobp OUTB OUT VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 cwire_sense sense VSS 1f
 cwire_out OUT VSS 2f

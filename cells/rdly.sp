@@ -1,34 +1,54 @@
-* rdly
+.subckt rdly VDD VSS TAP VTOP STARTB CLAMPB STOP STOPB VC
 
-.subckt rdly VDD VSS TAP VTOP VBOT PB PC START STARTB STOP STOPB PD VC
+* column diode, 4 x 4 pixel devices
+xmc11 TAP TAP c12 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device, series-parallel keeps its density
+xmc12 c12 TAP c13 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc13 c13 TAP c14 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc14 c14 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc21 TAP TAP c22 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc22 c22 TAP c23 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc23 c23 TAP c24 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc24 c24 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc31 TAP TAP c32 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc32 c32 TAP c33 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc33 c33 TAP c34 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc34 c34 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc41 TAP TAP c42 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc42 c42 TAP c43 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc43 c43 TAP c44 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc44 c44 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
-* column diode and pixel sink
-xmcol TAP TAP VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ the pixel's own column diode
-xmsink sink TAP VSS VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ the pixel's own sink device
+* pixel sink, 4 x 4 pixel devices
+xms11 sink TAP s12 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms12 s12 TAP s13 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms13 s13 TAP s14 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms14 s14 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms21 sink TAP s22 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms22 s22 TAP s23 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms23 s23 TAP s24 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms24 s24 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms31 sink TAP s32 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms32 s32 TAP s33 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms33 s33 TAP s34 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms34 s34 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms41 sink TAP s42 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms42 s42 TAP s43 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms43 s43 TAP s44 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xms44 s44 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * sink steering
-xmrun1 mid STARTB sink VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its drop at 1 nA is negligible
-xmrun2 VC STOPB mid VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ l=1u to hold off-state leakage on VC low
-xmdum1 VDD START sink VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ dummy path keeps the sink saturated
-xmdum2 VDD STOP sink VSS sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same
+* the sink stays on vc through the reset, so no node at another level is shared onto c_d when start falls.
+* its 1 na then loads vtop by a twentieth of the top branch, a fixed ratio that the centring of c_d absorbs.
+xmrun sink STOP VC VDD sg13_lv_pmos w=0.15u l=0.5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ off with its gate at vdd, 0.25 v above both ends
+xmdum sink STOPB VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, its off leak lands on the sink node
 
-* boosted top replica, 16 swing units at 16 x the top current
-xmbm bm PB VDD VDD sg13_lv_pmos w=1.25u l=4u m=64 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ 64 shared units, 40 nA at tt
-xmbc bc PC bm VDD sg13_lv_pmos w=1.25u l=1u m=64 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ shared unit cascode
-xmbs VC STARTB bc VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ off with its gate at VDD, so VC sees only its junction
-xmtop VC VC tops VSS sg13_lv_nmos w=1u l=1u m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 16 swing units, same density as the top diode
-xmtops tops START VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ wide, 0.2 mV drop at 40 nA
-
-* coarse charge while VC is below the trip
-* The Schmitt trigger output ends this path, and the replica diode absorbs any overshoot.
-xmkick1 kick STARTB VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ about 0.3 uA, VC reaches V_BOT within 2 us
-xmkick2 VC STOPB kick VDD sg13_lv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ same
+* reset onto vtop
+* the rail kicks vc above vtop at power-up, and only the clamp phase is long enough for the 20 na top branch to pull it back
+xmsw1 VC STARTB VTOP VDD sg13_lv_pmos w=0.3u l=0.15u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum length, its channel charge lands on c_d when start falls
+xmsw2 VC CLAMPB VTOP VDD sg13_lv_pmos w=0.3u l=0.15u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * delay capacitor
-xcd VC VSS cap_cmim w=27u l=27u $ 1.09 pF, sets 100 us at 1 nA with the swing of 90 mV
-
-* power-down clamp
-xmpd VC PD VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long channel for low leakage on VC
+xcd VC VDD cap_cmim w=26.5u l=26.5u $ sets the 100 us delay, centred in the whole-macro bench
 
 cwire_vc VC VSS 5f
 cwire_tap TAP VSS 5f
