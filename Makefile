@@ -3,7 +3,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all rtl sizing test clean
+.PHONY: all rtl sizing test clean main
 
 all: rtl sizing
 
@@ -28,3 +28,6 @@ test:
 
 clean:
 	rm -rf build sizing/tables
+
+main: rtl
+	signoff sim signoff/silretinabias.toml wake --corner tt
