@@ -16,15 +16,16 @@ xls_pd PD pd pdb VDDA VDDD VSS lshift
 xheader VDDA vsw pd header
 
 * reference and start-up
-xref vsw VSS pd pdb pb pc nc ng ref
-xstartup vsw VSS pd pdb pb pc ng alive startup
+xref vsw VSS pd pdb pb pc la la ref
+xstartup vsw VSS pd pdb pb pc la alive startup
 cwire_pb pb VSS 200f
 cwire_pc pc VSS 200f
-cwire_nc nc VSS 100f
 
 * sequencer
 xls_alive alive alive_d alive_db VDDD vsw VSS lshift
-xseq CLK PD alive_d clamp_d boost_d READY VDDD VSS seq
+xseq CLK PD alive_d CODE_X0 CODE_X1 CODE_X2 CODE_X3 CODE_X4 CODE_Y0 CODE_Y1 CODE_Y2 CODE_Y3 CODE_Y4
++ CODE_PW0 CODE_PW1 CODE_PW2 CODE_PW3 CODE_PW4 CODE_HYS0 CODE_HYS1 CODE_HYS2 CODE_HYS3 CODE_HYS4
++ clamp_d boost_d READY VDDD VSS seq
 xls_clamp clamp_d clamp clampb vsw VDDD VSS lshift
 xls_boost boost_d boost boostb vsw VDDD VSS lshift
 xls_start START start startb vsw VDDD VSS lshift
@@ -60,10 +61,10 @@ xdac_hys vsw VSS pb pc bh0 bh1 bh2 bh3 bh4 bbh0 bbh1 bbh2 bbh3 bbh4 pd dh dac5
 * distribution
 * the Y and PW replica outputs are tied to ground, where they carry no current, because only
 * the X and HYS channels have a replica load
-xdist_x VSS dx nc pd lx0 lx1 lx2 lx3 lx4 lx5 lx6 lx7 lxr dist
-xdist_y VSS dy nc pd ly0 ly1 ly2 ly3 ly4 ly5 ly6 ly7 VSS dist
-xdist_pw VSS dp nc pd lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 VSS dist
-xdist_hys VSS dh nc pd lh0 lh1 lh2 lh3 lh4 lh5 lh6 lh7 lhr dist
+xdist_x vsw VSS dx pb pc pd lx0 lx1 lx2 lx3 lx4 lx5 lx6 lx7 lxr dist
+xdist_y vsw VSS dy pb pc pd ly0 ly1 ly2 ly3 ly4 ly5 ly6 ly7 VSS dist
+xdist_pw vsw VSS dp pb pc pd lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 VSS dist
+xdist_hys vsw VSS dh pb pc pd lh0 lh1 lh2 lh3 lh4 lh5 lh6 lh7 lhr dist
 
 * line wires to the array edge
 cwire_lx0 lx0 VSS 150f
@@ -102,47 +103,47 @@ cwire_lxr lxr VSS 50f
 cwire_lhr lhr VSS 50f
 
 * column receivers
-xrx_x0 vsw VSS lx0 pc clamp clampb boost boostb pd TAP_X0 rx
-xrx_x1 vsw VSS lx1 pc clamp clampb boost boostb pd TAP_X1 rx
-xrx_x2 vsw VSS lx2 pc clamp clampb boost boostb pd TAP_X2 rx
-xrx_x3 vsw VSS lx3 pc clamp clampb boost boostb pd TAP_X3 rx
-xrx_x4 vsw VSS lx4 pc clamp clampb boost boostb pd TAP_X4 rx
-xrx_x5 vsw VSS lx5 pc clamp clampb boost boostb pd TAP_X5 rx
-xrx_x6 vsw VSS lx6 pc clamp clampb boost boostb pd TAP_X6 rx
-xrx_x7 vsw VSS lx7 pc clamp clampb boost boostb pd TAP_X7 rx
-xrx_y0 vsw VSS ly0 pc clamp clampb boost boostb pd TAP_Y0 rx
-xrx_y1 vsw VSS ly1 pc clamp clampb boost boostb pd TAP_Y1 rx
-xrx_y2 vsw VSS ly2 pc clamp clampb boost boostb pd TAP_Y2 rx
-xrx_y3 vsw VSS ly3 pc clamp clampb boost boostb pd TAP_Y3 rx
-xrx_y4 vsw VSS ly4 pc clamp clampb boost boostb pd TAP_Y4 rx
-xrx_y5 vsw VSS ly5 pc clamp clampb boost boostb pd TAP_Y5 rx
-xrx_y6 vsw VSS ly6 pc clamp clampb boost boostb pd TAP_Y6 rx
-xrx_y7 vsw VSS ly7 pc clamp clampb boost boostb pd TAP_Y7 rx
-xrx_p0 vsw VSS lp0 pc clamp clampb boost boostb pd TAP_PW0 rx
-xrx_p1 vsw VSS lp1 pc clamp clampb boost boostb pd TAP_PW1 rx
-xrx_p2 vsw VSS lp2 pc clamp clampb boost boostb pd TAP_PW2 rx
-xrx_p3 vsw VSS lp3 pc clamp clampb boost boostb pd TAP_PW3 rx
-xrx_p4 vsw VSS lp4 pc clamp clampb boost boostb pd TAP_PW4 rx
-xrx_p5 vsw VSS lp5 pc clamp clampb boost boostb pd TAP_PW5 rx
-xrx_p6 vsw VSS lp6 pc clamp clampb boost boostb pd TAP_PW6 rx
-xrx_p7 vsw VSS lp7 pc clamp clampb boost boostb pd TAP_PW7 rx
-xrx_h0 vsw VSS lh0 pc clamp clampb boost boostb pd TAP_HYS0 rx
-xrx_h1 vsw VSS lh1 pc clamp clampb boost boostb pd TAP_HYS1 rx
-xrx_h2 vsw VSS lh2 pc clamp clampb boost boostb pd TAP_HYS2 rx
-xrx_h3 vsw VSS lh3 pc clamp clampb boost boostb pd TAP_HYS3 rx
-xrx_h4 vsw VSS lh4 pc clamp clampb boost boostb pd TAP_HYS4 rx
-xrx_h5 vsw VSS lh5 pc clamp clampb boost boostb pd TAP_HYS5 rx
-xrx_h6 vsw VSS lh6 pc clamp clampb boost boostb pd TAP_HYS6 rx
-xrx_h7 vsw VSS lh7 pc clamp clampb boost boostb pd TAP_HYS7 rx
+xrx_x0 vsw VSS lx0 pb pc clamp clampb boost boostb pd TAP_X0 rx
+xrx_x1 vsw VSS lx1 pb pc clamp clampb boost boostb pd TAP_X1 rx
+xrx_x2 vsw VSS lx2 pb pc clamp clampb boost boostb pd TAP_X2 rx
+xrx_x3 vsw VSS lx3 pb pc clamp clampb boost boostb pd TAP_X3 rx
+xrx_x4 vsw VSS lx4 pb pc clamp clampb boost boostb pd TAP_X4 rx
+xrx_x5 vsw VSS lx5 pb pc clamp clampb boost boostb pd TAP_X5 rx
+xrx_x6 vsw VSS lx6 pb pc clamp clampb boost boostb pd TAP_X6 rx
+xrx_x7 vsw VSS lx7 pb pc clamp clampb boost boostb pd TAP_X7 rx
+xrx_y0 vsw VSS ly0 pb pc clamp clampb boost boostb pd TAP_Y0 rx
+xrx_y1 vsw VSS ly1 pb pc clamp clampb boost boostb pd TAP_Y1 rx
+xrx_y2 vsw VSS ly2 pb pc clamp clampb boost boostb pd TAP_Y2 rx
+xrx_y3 vsw VSS ly3 pb pc clamp clampb boost boostb pd TAP_Y3 rx
+xrx_y4 vsw VSS ly4 pb pc clamp clampb boost boostb pd TAP_Y4 rx
+xrx_y5 vsw VSS ly5 pb pc clamp clampb boost boostb pd TAP_Y5 rx
+xrx_y6 vsw VSS ly6 pb pc clamp clampb boost boostb pd TAP_Y6 rx
+xrx_y7 vsw VSS ly7 pb pc clamp clampb boost boostb pd TAP_Y7 rx
+xrx_p0 vsw VSS lp0 pb pc clamp clampb boost boostb pd TAP_PW0 rx
+xrx_p1 vsw VSS lp1 pb pc clamp clampb boost boostb pd TAP_PW1 rx
+xrx_p2 vsw VSS lp2 pb pc clamp clampb boost boostb pd TAP_PW2 rx
+xrx_p3 vsw VSS lp3 pb pc clamp clampb boost boostb pd TAP_PW3 rx
+xrx_p4 vsw VSS lp4 pb pc clamp clampb boost boostb pd TAP_PW4 rx
+xrx_p5 vsw VSS lp5 pb pc clamp clampb boost boostb pd TAP_PW5 rx
+xrx_p6 vsw VSS lp6 pb pc clamp clampb boost boostb pd TAP_PW6 rx
+xrx_p7 vsw VSS lp7 pb pc clamp clampb boost boostb pd TAP_PW7 rx
+xrx_h0 vsw VSS lh0 pb pc clamp clampb boost boostb pd TAP_HYS0 rx
+xrx_h1 vsw VSS lh1 pb pc clamp clampb boost boostb pd TAP_HYS1 rx
+xrx_h2 vsw VSS lh2 pb pc clamp clampb boost boostb pd TAP_HYS2 rx
+xrx_h3 vsw VSS lh3 pb pc clamp clampb boost boostb pd TAP_HYS3 rx
+xrx_h4 vsw VSS lh4 pb pc clamp clampb boost boostb pd TAP_HYS4 rx
+xrx_h5 vsw VSS lh5 pb pc clamp clampb boost boostb pd TAP_HYS5 rx
+xrx_h6 vsw VSS lh6 pb pc clamp clampb boost boostb pd TAP_HYS6 rx
+xrx_h7 vsw VSS lh7 pb pc clamp clampb boost boostb pd TAP_HYS7 rx
 
 * replica receivers
-xrx_xr vsw VSS lxr pc clamp clampb boost boostb pd tap_xr rx
-xrx_hr vsw VSS lhr pc clamp clampb boost boostb pd tap_hr rx
+xrx_xr vsw VSS lxr pb pc clamp clampb boost boostb pd tap_xr rx
+xrx_hr vsw VSS lhr pb pc clamp clampb boost boostb pd tap_hr rx
 
 * swing and replica pixel
-xswing vsw VSS pb pc pd VTOP VBOT swing
-xrdly vsw VSS tap_xr VTOP VBOT pb pc start startb dly dlyb pd vc rdly
-xcist vsw VSS vc VBOT pb pc tap_hr pd dly dlyb cist
+xswing vsw VSS pb pc VTOP VBOT swing
+xrdly vsw VSS tap_xr VTOP startb clampb dly dlyb vc rdly
+xcist vsw VSS vc VBOT pb pc tap_hr dly dlyb cist
 xls_dly dly DLY_OUT dly_outb VDDD vsw VSS lshift
 cwire_vtop VTOP VSS 100f
 cwire_vbot VBOT VSS 100f
