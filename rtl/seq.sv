@@ -5,12 +5,16 @@ module seq #(
     parameter int unsigned N_BOOST = 160,
     parameter int unsigned N_READY = 280
 ) (
-    input  logic clk,
-    input  logic pd,
-    input  logic alive,
-    output logic clamp,
-    output logic boost,
-    output logic ready
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       alive,
+    input  logic [4:0] code_x,
+    input  logic [4:0] code_y,
+    input  logic [4:0] code_pw,
+    input  logic [4:0] code_hys,
+    output logic       clamp,
+    output logic       boost,
+    output logic       ready
 );
 
     localparam int unsigned WIDTH = $clog2(N_READY + 1);
@@ -20,7 +24,11 @@ module seq #(
     logic reset;
     logic count_enable;
     logic gated_clk;
+    logic [3:0] prescale;
+    logic [3:0] mask;
+    logic tick;
     logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] count_next;
 
     assign reset_async = pd | ~alive;
 
@@ -32,8 +40,7 @@ module seq #(
 
     assign reset = ~sync[1];
 
-    // the counter clock stays off until reset releases and after READY, to keep the
-    // transistor-level benches and the logic supply quiet
+    // counter clock gate
     assign count_enable = ~reset & ~ready;
 
     sg13g2_lgcp_1 clock_gate (
@@ -42,20 +49,35 @@ module seq #(
         .GCLK(gated_clk)
     );
 
-    always_ff @(posedge gated_clk or posedge reset) begin
-        if (reset) count <= '0;
-        else count <= count + 1'b1;
-    end
+    // Bit i of the mask is set when some nonzero code is below 2^(4-i), so the count
+    // advances once every 2^k cycles, k set by the smallest nonzero code. All-zero codes give k = 0.
+    function automatic logic [3:0] slow_bits(input logic [4:0] code);
+        slow_bits[0] = ~code[4] & |code[3:0];
+        slow_bits[1] = ~|code[4:3] & |code[2:0];
+        slow_bits[2] = ~|code[4:2] & |code[1:0];
+        slow_bits[3] = code == 5'd1;
+    endfunction
 
-    always_ff @(posedge clk or posedge reset) begin
+    assign mask = slow_bits(code_x) | slow_bits(code_y) | slow_bits(code_pw) | slow_bits(code_hys);
+    assign tick = &(prescale | ~mask);
+    assign count_next = count + 1'b1;
+
+    // count and outputs
+    always_ff @(posedge gated_clk or posedge reset) begin
         if (reset) begin
+            prescale <= '0;
+            count <= '0;
             clamp <= 1'b1;
             boost <= 1'b1;
             ready <= 1'b0;
         end else begin
-            if (count == WIDTH'(N_CLAMP)) clamp <= 1'b0;
-            if (count == WIDTH'(N_BOOST)) boost <= 1'b0;
-            if (count == WIDTH'(N_READY)) ready <= 1'b1;
+            prescale <= prescale + 1'b1;
+            if (tick) begin
+                count <= count_next;
+                if (count_next == WIDTH'(N_CLAMP)) clamp <= 1'b0;
+                if (count_next == WIDTH'(N_BOOST)) boost <= 1'b0;
+                if (count_next == WIDTH'(N_READY)) ready <= 1'b1;
+            end
         end
     end
 
