@@ -54,20 +54,46 @@ def tap_deviation(first, last):
     return 100 * (first - last) / (math.sqrt(2) * mean)
 
 
-def settle_time(time, signal, start, band=0.05):
-    """Time after start at which signal last enters its band around the final value."""
+def flat_window(code):
+    """Length in s of the record end that must be flat, 100 us at code 16 and longer at lower codes."""
+    if not code or code < 1:
+        raise MeasureError(f"code {code} gives no window")
+    return 100e-6 * 16 / code
+
+
+def end_value(time, signal, window, flatness=0.005):
+    """The record's last value, once its last window is shown to move by less than flatness of it."""
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"the record is shorter than its {window * 1e6:.6g} us end window")
+    tail = signal[time >= time[-1] - window]
     final = signal[-1]
     if final == 0:
         raise MeasureError("final value is zero, so no band can be set")
+    movement = (np.max(tail) - np.min(tail)) / abs(final)
+    if movement >= flatness:
+        raise MeasureError(f"the last {window * 1e6:.6g} us of the record move by {100 * movement:.3g}%, so it has not settled")
+    return float(final)
+
+
+def settle_time(time, signal, start, final=None, window=None, band=0.05):
+    """Time after start at which signal last enters its band around the final value.
+
+    The final value is given (from a static run) or taken from a flat record end of the given window."""
+    if final is None:
+        if window is None:
+            raise MeasureError("settling needs a given final value or an end window")
+        final = end_value(time, signal, window)
+    if final == 0:
+        raise MeasureError("final value is zero, so no band can be set")
     outside = np.abs(signal - final) > band * abs(final)
+    if outside[-1]:
+        raise MeasureError(f"the record ends at {signal[-1]:.6g}, outside {100 * band:g}% of the final value {final:.6g}")
     after = time >= start
     if not np.any(after):
         raise MeasureError("the record ends before the start time")
     if not np.any(outside & after):
         return 0.0
     last = np.nonzero(outside & after)[0][-1]
-    if last + 1 >= len(time):
-        raise MeasureError("the signal never settles within the record")
     return float(time[last + 1] - start)
 
 
@@ -88,18 +114,38 @@ def crossing(time, signal, level, rising=True, after=0.0):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
-def settle_report(path, start, ready_level, end_of_record=None):
+def settle_report(path, start, ready_level, finals=None, code=None):
     """Worst settling of the column currents and READY's margin over it, in us.
 
-    The file holds time, READY and one column current a column."""
+    The file holds time, READY and one column current a column. finals holds one final value a column,
+    from a static run; without it the record end of each column must be flat over flat_window(code)."""
     data = load_any(path)
     time, ready = data[:, 0], data[:, 1]
     columns = data[:, 2:]
-    if columns.shape[1] == 0:
-        raise MeasureError("no column currents")
-    worst = max(settle_time(time, column, start) for column in columns.T)
+    if finals is None:
+        window = flat_window(code)
+        worst = max(settle_time(time, column, start, window=window) for column in columns.T)
+    else:
+        finals = np.atleast_1d(np.asarray(finals, dtype=float))
+        if finals.shape != (columns.shape[1],):
+            raise MeasureError(f"{finals.size} final values for {columns.shape[1]} columns")
+        worst = max(settle_time(time, column, start, final=final) for column, final in zip(columns.T, finals))
     ready_time = crossing(time, ready, ready_level, rising=True, after=start)
     return worst * 1e6, (ready_time - start - worst) * 1e6
+
+
+def load_finals(path):
+    """Final column currents from a static run, one value a column, on one line or several."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such final-value file")
+    try:
+        values = np.loadtxt(path, ndmin=1).ravel()
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: no usable final values")
+    return values
 
 
 def load_any(path):
@@ -129,6 +175,8 @@ def main(argv=None):
     parser.add_argument("file")
     parser.add_argument("--start", type=float, help="time the settling is counted from (s)")
     parser.add_argument("--ready-level", type=float, help="READY threshold (V)")
+    parser.add_argument("--final", help="final column currents from a static run, in the run folder")
+    parser.add_argument("--code", type=int, help="smallest channel code, which sets the flat end window")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / args.file
@@ -142,10 +190,13 @@ def main(argv=None):
         else:
             if args.start is None or args.ready_level is None:
                 raise MeasureError("settle needs --start and --ready-level")
+            if (args.final is None) == (args.code is None):
+                raise MeasureError("settle needs either --final or --code")
+            finals = load_finals(folder / args.final) if args.final else None
             data = strip_wrdata(path)
             temporary = path.with_suffix(".stripped")
             np.savetxt(temporary, data)
-            settle, margin = settle_report(temporary, args.start, args.ready_level)
+            settle, margin = settle_report(temporary, args.start, args.ready_level, finals, args.code)
             print(f"settle_us = {settle:.6g}")
             print(f"ready_margin_us = {margin:.6g}")
     except MeasureError as error:

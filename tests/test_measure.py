@@ -58,21 +58,84 @@ def test_tap_deviation_sign_and_scale():
         measure.tap_deviation(0.0, 0.0)
 
 
+WINDOW = 100e-6
+
+
 def test_settle_known_answer():
     time = np.linspace(0, 400e-6, 4001)
     tau = 30e-6
     signal = 1e-9 * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / tau))
-    settle = measure.settle_time(time, signal, 10e-6)
+    settle = measure.settle_time(time, signal, 10e-6, window=WINDOW)
     assert settle == pytest.approx(tau * math.log(1 / 0.05), rel=0.01)
 
 
 def test_settle_from_above_and_never():
     time = np.linspace(0, 400e-6, 4001)
     signal = 1e-9 * (1 + 15 * np.exp(-time / 20e-6))
-    assert measure.settle_time(time, signal, 0.0) == pytest.approx(20e-6 * math.log(15 / 0.05), rel=0.01)
+    assert measure.settle_time(time, signal, 0.0, window=WINDOW) == pytest.approx(20e-6 * math.log(15 / 0.05), rel=0.01)
     ramp = np.linspace(0, 1, 4001)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, ramp[::-1] + 0.0, 0.0)
+        measure.settle_time(time, ramp[::-1] + 0.0, 0.0, window=WINDOW)
+
+
+def slow_tail(time, event=0.0):
+    """A column current 50% low at the event, recovering with a 300 us time constant."""
+    return 1e-9 * (1 - 0.5 * np.exp(-np.clip(time - event, 0, None) / 300e-6))
+
+
+def test_slow_tail_fails_on_an_unsettled_record_end():
+    time = np.linspace(0, 300e-6, 3001)
+    signal = slow_tail(time)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settle_time(time, signal, 0.0, window=measure.flat_window(16))
+
+
+def test_slow_tail_fails_against_a_given_final_value():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(measure.MeasureError, match="outside 5%"):
+        measure.settle_time(time, slow_tail(time), 0.0, final=1e-9)
+
+
+def test_slow_tail_settles_once_the_record_is_long_enough():
+    time = np.linspace(0, 3e-3, 30001)
+    settle = measure.settle_time(time, slow_tail(time), 0.0, final=1e-9)
+    assert settle == pytest.approx(300e-6 * math.log(0.5 / 0.05), rel=0.01)
+
+
+def test_given_final_value_known_answer():
+    time = np.linspace(0, 400e-6, 4001)
+    tau = 30e-6
+    signal = 1e-9 * (1 - np.exp(-time / tau))
+    settle = measure.settle_time(time, signal, 0.0, final=1.02e-9)
+    assert settle == pytest.approx(tau * math.log(1 / (1 - 1.02 * 0.95)), rel=0.01)
+    assert settle > measure.settle_time(time, signal, 0.0, window=WINDOW)
+
+
+def test_given_final_value_from_below_the_record():
+    time = np.linspace(0, 400e-6, 4001)
+    signal = 1e-9 * (1 + 15 * np.exp(-time / 20e-6))
+    settle = measure.settle_time(time, signal, 0.0, final=0.98e-9)
+    assert settle == pytest.approx(20e-6 * math.log(15 / (0.98 * 1.05 - 1)), rel=0.01)
+
+
+def test_flat_window_scales_with_code():
+    assert measure.flat_window(16) == pytest.approx(100e-6)
+    assert measure.flat_window(1) == pytest.approx(1.6e-3)
+    assert measure.flat_window(31) == pytest.approx(100e-6 * 16 / 31)
+    with pytest.raises(measure.MeasureError):
+        measure.flat_window(0)
+
+
+def test_settle_needs_a_final_value_or_a_window():
+    time = np.linspace(0, 400e-6, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.ones_like(time), 0.0)
+
+
+def test_record_shorter_than_its_window_fails():
+    time = np.linspace(0, 400e-6, 401)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.settle_time(time, np.ones_like(time), 0.0, window=measure.flat_window(1))
 
 
 def test_crossing_edges():
@@ -92,9 +155,35 @@ def test_settle_report_worst_column_in_both_orders(tmp_path):
     for order in ([fast, slow], [slow, fast]):
         path = tmp_path / "settle.dat"
         np.savetxt(path, np.column_stack([time, ready, *order]))
-        settle, margin = measure.settle_report(path, 0.0, 0.6)
+        settle, margin = measure.settle_report(path, 0.0, 0.6, code=16)
         assert settle == pytest.approx(40 * math.log(20), rel=0.01)
         assert margin == pytest.approx(290.05 - settle, abs=0.2)
+
+
+def test_settle_report_given_finals_in_both_orders(tmp_path):
+    time = np.linspace(0, 400e-6, 4001)
+    ready = np.where(time > 290e-6, 1.2, 0.0)
+    first = 1e-9 * (1 - np.exp(-time / 20e-6))
+    second = 2e-9 * (1 - np.exp(-time / 20e-6))
+    path = tmp_path / "settle.dat"
+    np.savetxt(path, np.column_stack([time, ready, first, second]))
+    low = measure.settle_report(path, 0.0, 0.6, finals=[1e-9, 2.04e-9])
+    high = measure.settle_report(path, 0.0, 0.6, finals=[1.02e-9, 2e-9])
+    assert low[0] == pytest.approx(high[0], rel=1e-6)
+    assert low[0] == pytest.approx(20 * math.log(1 / (1 - 1.02 * 0.95)), rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_report(path, 0.0, 0.6, finals=[1e-9])
+
+
+def test_settle_report_fails_on_a_slow_tail(tmp_path):
+    time = np.linspace(0, 300e-6, 3001)
+    ready = np.where(time > 290e-6, 1.2, 0.0)
+    path = tmp_path / "settle.dat"
+    np.savetxt(path, np.column_stack([time, ready, 1e-9 * np.ones_like(time), slow_tail(time)]))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_report(path, 0.0, 0.6, code=16)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_report(path, 0.0, 0.6, finals=[1e-9, 1e-9])
 
 
 def test_ready_before_settling_gives_negative_margin(tmp_path):
@@ -103,7 +192,7 @@ def test_ready_before_settling_gives_negative_margin(tmp_path):
     slow = 1e-9 * (1 - np.exp(-time / 40e-6))
     path = tmp_path / "settle.dat"
     np.savetxt(path, np.column_stack([time, ready, slow]))
-    settle, margin = measure.settle_report(path, 0.0, 0.6)
+    settle, margin = measure.settle_report(path, 0.0, 0.6, code=16)
     assert margin < 0
 
 
@@ -124,3 +213,47 @@ def test_command_line_known_file(capsys):
 def test_command_line_fails_on_bad_input(name, capsys):
     assert measure.main(["dnl", str(CASES / name)]) == 1
     assert "measure:" in capsys.readouterr().err
+
+
+def write_pairs(path, time, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_command_line_settle_with_given_finals(tmp_path, capsys):
+    time = np.linspace(0, 400e-6, 4001)
+    ready = np.where(time > 290e-6, 1.2, 0.0)
+    column = 1e-9 * (1 - np.exp(-time / 20e-6))
+    write_pairs(tmp_path / "wake.dat", time, ready, column, column)
+    arguments = ["settle", str(tmp_path / "wake.dat"), "--start", "0", "--ready-level", "0.6"]
+    assert measure.main(arguments + ["--final", str(CASES / "final_two_columns.dat")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["settle_us"]) == pytest.approx(20 * math.log(1 / (1 - 1.02 * 0.95)), rel=0.01)
+    assert float(figures["ready_margin_us"]) == pytest.approx(290.05 - float(figures["settle_us"]), abs=0.2)
+
+
+@pytest.mark.parametrize("final", ["missing.dat", "garbled.dat", "final_one_column.dat"])
+def test_command_line_settle_fails_on_bad_finals(tmp_path, final, capsys):
+    time = np.linspace(0, 400e-6, 4001)
+    column = 1e-9 * (1 - np.exp(-time / 20e-6))
+    write_pairs(tmp_path / "wake.dat", time, np.where(time > 290e-6, 1.2, 0.0), column, column)
+    arguments = ["settle", str(tmp_path / "wake.dat"), "--start", "0", "--ready-level", "0.6"]
+    assert measure.main(arguments + ["--final", str(CASES / final)]) == 1
+    assert "measure:" in capsys.readouterr().err
+
+
+def test_command_line_settle_needs_one_source_of_final_value(tmp_path, capsys):
+    time = np.linspace(0, 400e-6, 4001)
+    column = 1e-9 * (1 - np.exp(-time / 20e-6))
+    write_pairs(tmp_path / "wake.dat", time, np.where(time > 290e-6, 1.2, 0.0), column)
+    arguments = ["settle", str(tmp_path / "wake.dat"), "--start", "0", "--ready-level", "0.6"]
+    assert measure.main(arguments) == 1
+    assert measure.main(arguments + ["--code", "16", "--final", str(CASES / "final_one_column.dat")]) == 1
+    assert measure.main(arguments + ["--code", "16"]) == 0
+
+
+def test_command_line_settle_fails_on_a_slow_tail(tmp_path, capsys):
+    time = np.linspace(0, 300e-6, 3001)
+    write_pairs(tmp_path / "ramp.dat", time, np.where(time > 290e-6, 1.2, 0.0), slow_tail(time))
+    arguments = ["settle", str(tmp_path / "ramp.dat"), "--start", "0", "--ready-level", "0.6", "--code", "16"]
+    assert measure.main(arguments) == 1
+    assert "not settled" in capsys.readouterr().err
