@@ -1,0 +1,38 @@
+Sequencer CPU time at transistor level
+======================================
+
+The sequencer is synthesised to 122 sg13g2 standard cells (18 flip-flops, one clock gate), which the kit's standard-cell SPICE expands to 1,188 lv MOS devices and 4,249 circuit equations. benches/seqtran.sp simulates that netlist (build/rtl/seq_cells.sp, made by ``make rtl``) with a 1 MHz clock through 1 kohm with 5 ns edges, PD falling at 5 us and ALIVE rising at 10 us, every code at 16, and CLAMP and BOOST each loading a level shifter. It prints clamp_us, boost_us and ready_us from ALIVE. The deck reaches the netlist as $ROOT/build/rtl/seq_cells.sp, which signoff expands. Scratch runs replace $ROOT by hand.
+
+Every device is evaluated at every time point whether it switches or not, so the cost follows the time points that the clock edges force, about 120 to 180 a cycle, at about 10 ms a Newton iteration. The clock gate stops the counter after READY, but the synchroniser and the gate itself stay clocked.
+
+Runs
+----
+
+Runs at tt, one ngspice thread, in a scratch folder with the kit's .spiceinit. The project's options are gear and reltol 1e-4.
+
+=====================================  ==============  ============  =====================================
+Options                                Simulated       CPU time      Outcome
+=====================================  ==============  ============  =====================================
+project, tran 10n (step limit 10 ns)   1 us            14.6 s        5.6 s of it parsing and expansion
+project, tran 10n                      12.8 us         118 s         timestep too small at node clk
+project, step limit 20 ns              16 us           139 s         complete
+project, step limit 20 ns              14.8 us         126 s         timestep too small at node clk (400 us run)
+project, tran 50n                      11.3 us         71 s          timestep too small at node clk
+project, itl4 = 100                    14.8 us         130 s         timestep too small at node clk
+project, rshunt = 1e12                 12.8 us         95 s          timestep too small at node clk
+project, gmin = 1e-10, itl4 = 50       18.8 us         154 s         timestep too small at node clk (400 us run)
+project and KLU                        20 us           196 s         complete
+trapezoidal, reltol 1e-3               20 us           110 s         complete
+=====================================  ==============  ============  =====================================
+
+Neither the 400 us run nor a ready_us figure was obtained, because every run with the project's options stopped within the first ten counted cycles. The sequence itself was checked in Icarus on the RTL and on the synthesised netlist with the kit's Verilog models, where READY rises 281.3 to 281.8 cycles after ALIVE at code 16 (N_READY plus two synchroniser cycles, less the phase of ALIVE) and 4481.8 cycles at code 1.
+
+Estimate
+--------
+
+With the project's options the counting phase costs about 8 s of CPU a simulated microsecond, so the 400 us run would take about 55 minutes and a 1.3 ms run of the sequencer alone about 3 hours at tt. Slow_cold will not be cheaper. The ramp bench adds the analog blocks to the same time points, so the whole macro for 1.3 ms is several times that, far beyond the 20 minutes that a bench is allowed. The transistor-level sequencer cannot run inside the ramp and wake benches as they stand.
+
+Timestep failure
+----------------
+
+Every failure is at a clock edge a few cycles after the counter starts, with Newton iterations failing at the last point (1,212 iterations) rather than a truncation error. Changes of the step limit, itl4, rshunt and gmin only move it by a few cycles, while KLU or the trapezoidal method with reltol 1e-3 ran the 20 us that were tried. The cause is not yet found. The kit's lv MOS subcircuits instantiate PSP with ngcon = 2, so every gate on the clock net has an internal gate node, which is the first suspect.
