@@ -7,8 +7,8 @@ vpdb_w pdb_w_src 0 pwl(0 0 10u 0 10.005u {vdd})
 rpd_w pd_w_src pd_w 1k
 rpdb_w pdb_w_src pdb_w 1k
 xheader_w vdda_w vsw_w pd_w header
-xref_w vsw_w 0 pd_w pdb_w pb_w pc_w ng_w ng_w ref
-xstartup_w vsw_w 0 pd_w pdb_w pb_w pc_w ng_w alive_w startup
+xref_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w la_w ref
+xstartup_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w alive_w startup
 
 * ramp: pd low, vdda from 0 to vdd in 1 ms
 vdda_r vdda_r 0 pwl(0 0 1m {vdd})
@@ -16,57 +16,119 @@ vpdb_r pdb_r_src 0 pwl(0 0 1m {vdd})
 rpd_r 0 pd_r 1k
 rpdb_r pdb_r_src pdb_r 1k
 xheader_r vdda_r vsw_r pd_r header
-xref_r vsw_r 0 pd_r pdb_r pb_r pc_r ng_r ng_r ref
-xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r ng_r alive_r startup
+xref_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r la_r ref
+xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r alive_r startup
 
-* unit copies measured at 0.5 v, and the gates of 134 units on pb and pc
-.subckt probe vdd pb pc out
+* a unit copy into 800 megohm (0.5 v at tt), and the gates of 150 units on pb and pc
+* the load goes to ground rather than to a fixed 0.5 v, which would forward-bias the drain into a rail that is still low.
+.subckt probe vdd pb pc
 vfeed vdd vu 0
 xmu du pb vu vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
 xmc dc pc du vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
-vmeter dc out 0
-xload_pb vdd pb vdd vdd sg13_lv_pmos w=1.25u l=4u m=134 as=0.375p ad=0.375p ps=3.1u pd=3.1u
-xload_pc vdd pc vdd vdd sg13_lv_pmos w=1.25u l=1u m=134 as=0.375p ad=0.375p ps=3.1u pd=3.1u
+rload dc 0 800meg
+xload_pb vdd pb vdd vdd sg13_lv_pmos w=1.25u l=4u m=150 as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xload_pc vdd pc vdd vdd sg13_lv_pmos w=1.25u l=1u m=150 as=0.375p ad=0.375p ps=3.1u pd=3.1u
 cwire_pb pb 0 50f
 cwire_pc pc 0 50f
 .ends probe
-vout out 0 0.5
-xprobe_w vsw_w pb_w pc_w out probe
-xprobe_r vsw_r pb_r pc_r out probe
+xprobe_w vsw_w pb_w pc_w probe
+xprobe_r vsw_r pb_r pc_r probe
 
-.ic v(pb_w)={vdd} v(pc_w)={vdd} v(ng_w)=0 v(pb_r)=0 v(pc_r)=0 v(ng_r)=0
+* header drop at the macro's 0.5 ua, and its leakage with pd high into a grounded rail
+vdda_h vdda_h 0 {vdd}
+xheader_d vdda_h vsw_d pd_r header
+iload_d vsw_d 0 0.5u
+vpd_l pd_l_src 0 {vdd}
+rpd_l pd_l_src pd_l 1k
+xheader_l vdda_h vsw_l pd_l header
+vleak vsw_l 0 0
+
+* thermal voltage at the run's temperature
+but ut 0 v=8.617333e-5*(temper+273.15)
+rut ut 0 1meg
+
+.ic v(pb_w)={vdd} v(pc_w)={vdd} v(la_w)=0 v(pb_r)=0 v(pc_r)=0 v(la_r)=0
 
 .control
 set num_threads=1
-save vdda_r vdda_w alive_w alive_r v.xprobe_w.vfeed#branch v.xprobe_r.vfeed#branch
+save vdda_r alive_w alive_r vsw_w vdda_w#branch xref_w.rtop vsw_r xref_r.rtop ut vsw_d vdda_w vdda_h v.xprobe_w.vfeed#branch v.xprobe_r.vfeed#branch vleak#branch
 tran 100n 1.6m
+
+* unit current, 100 us after pd falls and after the ramp, against a flat record end
 let iw = v.xprobe_w.vfeed#branch
 let ir = v.xprobe_r.vfeed#branch
 meas tran iw_wake find iw at=110u
+meas tran iw_late find iw at=1.5m
 meas tran iw_end find iw at=1.6m
 meas tran ir_ramp find ir at=1.1m
+meas tran ir_late find ir at=1.5m
 meas tran ir_end find ir at=1.6m
-meas tran supply find v(vdda_w) at=1m
-let alive_half = v(alive_w)/supply
-meas tran t_alive_w when alive_half=0.5 rise=1
-meas tran t_alive_r when v(alive_r)=0.5 rise=1
+let flat_w = abs(iw_late/iw_end - 1)
+let flat_r = abs(ir_late/ir_end - 1)
 if iw_end > 1e-11
-  let wake_pct = 100*iw_wake/iw_end
-  echo "wake_pct = $&wake_pct"
+  if flat_w < 0.002
+    let wake_pct = 100*iw_wake/iw_end
+    echo "wake_pct = $&wake_pct"
+    let unit_pa = iw_end*1e12
+    echo "unit_pa = $&unit_pa"
+  end
 end
 if ir_end > 1e-11
-  let ramp_pct = 100*ir_ramp/ir_end
-  echo "ramp_pct = $&ramp_pct"
+  if flat_r < 0.002
+    let ramp_pct = 100*ir_ramp/ir_end
+    echo "ramp_pct = $&ramp_pct"
+  end
 end
-let unit_pa = iw_end*1e12
-echo "unit_pa = $&unit_pa"
+
+* supply current of ref and startup, the probe's unit taken off
+meas tran isupply find vdda_w#branch at=1.6m
+if iw_end > 1e-11
+  let iq_na = (-isupply - iw_end)*1e9
+  echo "iq_na = $&iq_na"
+end
+
+* v_r over u_t, the law of the pair
+let vr = v(vsw_w) - v(xref_w.rtop)
+meas tran vr_end find vr at=1.6m
+meas tran ut_end find v(ut) at=1.6m
+if ut_end > 0.02
+  if vr_end > 0
+    let vr_ut = vr_end/ut_end
+    echo "vr_ut = $&vr_ut"
+  end
+end
+
+* alive, with the core current at its first rise as a share of its final value
+* on the ramp the first rise is taken once vdda is above 0.3 v, because the gate follows the rail below its thresholds.
+let vr_r = v(vsw_r) - v(xref_r.rtop)
+meas tran vr_r_end find vr_r at=1.6m
+let alive_w_frac = v(alive_w)/v(vdda_w) - 0.5
+meas tran t_alive_w when alive_w_frac=0 rise=1 from=10u
 if t_alive_w > 10u
   let alive_us = (t_alive_w - 10u)*1e6
   echo "alive_us = $&alive_us"
+  meas tran vr_alive_w find vr at=t_alive_w
+  let alive_wake_pct = 100*vr_alive_w/vr_end
+  echo "alive_wake_pct = $&alive_wake_pct"
 end
+let alive_r_frac = v(alive_r) - 0.5*v(vdda_r) - (v(vdda_r) lt 0.3)
+meas tran t_alive_r when alive_r_frac=0 rise=1
 if t_alive_r > 0
-  let alive_ramp_v = supply*t_alive_r/1m
+  meas tran supply_alive find v(vdda_r) at=t_alive_r
+  let alive_ramp_v = supply_alive
   echo "alive_ramp_v = $&alive_ramp_v"
+  meas tran vr_alive_r find vr_r at=t_alive_r
+  let alive_ramp_pct = 100*vr_alive_r/vr_r_end
+  echo "alive_ramp_pct = $&alive_ramp_pct"
 end
+
+* header
+meas tran sw_d find v(vsw_d) at=1.6m
+meas tran sw_a find v(vdda_h) at=1.6m
+let header_mv = (sw_a - sw_d)*1000
+echo "header_mv = $&header_mv"
+meas tran leak_l find vleak#branch at=1.6m
+let header_leak_na = leak_l*1e9
+echo "header_leak_na = $&header_leak_na"
 .endc
 .end
