@@ -2,9 +2,10 @@
 
 * kick, low while armed
 * kickb holds its level on the capacitor while the rail comes up, so the injector runs on a wake and on a supply ramp alike.
+* only a unit copy of the core current lifts it, so the kick cannot end while the core is off, however low the rail.
 xckick kickb vss cap_cmim w=8u l=8u $ 96 ff against a few ff of gate and junction
 xmkr kickb pd la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ arms the kick in power-down, source on la, see xmrd
-xmkoff kickb senseb vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ clears the kick once sense is high
+xmkoff kickb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ one unit, clears the kick with the core's own current
 
 * injector
 * a pmos pull-down on pc stops by itself near its threshold, and once off its gate sits above pc, so it leaks nothing into the diode leg.
