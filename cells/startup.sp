@@ -34,21 +34,23 @@ xcsenseb vdd senseb cap_cmim w=3.65u l=3.65u $ 20 ff
 xcsense sense vss cap_cmim w=3.65u l=3.65u $ 20 ff
 
 * level detector
-* sense is fed by four cascoded replica units at the diode leg's density and sunk by four mirror fingers in series on la,
-* which carry 26 units exp(-v_r/u_t) between them. the sink wins by 1.6 with the core off and loses by 1.23 at the
-* operating point, so sense rises once v_r passes 70% of its value, and only while the replica cascodes have headroom.
+* sense is fed by five cascoded replica units at the diode leg's density and sunk by three mirror fingers in series
+* on la, which carry 26/3 units exp(-v_r/u_t). the sink wins by 1.73 with the core off and loses by 1.15 at the
+* operating point, so sense rises once v_r passes about 80% of its value, and only while the replica cascodes have
+* headroom. on a fast and hot ramp the stack is still short of saturation at the trip, which brings it down to about 60%.
 xmru1 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru2 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru3 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru4 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmru5 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmrc1 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
 xmrc2 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
 xmrc3 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
 xmrc4 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
+xmrc5 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
 xmrs1 sense la sk1 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
 xmrs2 sk1 la sk2 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
-xmrs3 sk2 la sk3 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
-xmrs4 sk3 la vss vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
+xmrs3 sk2 la vss vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
 
 * resets of sense
 * an off lv nmos leaks 1 to 3 na when fast and hot whatever its length, more than a unit. with their sources on la,
@@ -59,7 +61,7 @@ xmrk sense armed la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd
 
 * bypass of the replica cascodes once sense trips
 * sense then rests near the rail, and the inverter draws no crowbar current.
-xmfb sense senseb ru vdd sg13_lv_pmos w=0.15u l=0.5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ a switch
+xmfb sense senseb ru vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, a fast snap of sense stalled the timestep
 
 * alive = sense and not pd
 xmi1n senseb sense vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ small gate, its tunnelling at 1 v held sense 0.3 v below the rail when fast and hot
