@@ -30,11 +30,10 @@ xk1b nc nc la vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 
 xk2 pc nc na vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ copy of xk1a
 
 * power-down clamps
-* the nmos clamps leak about 1 na each when fast and hot. the clamp on na returns to the diode leg
-* half of what the two on la take from the r leg, so the leakage leaves the mirror ratio alone.
+* the two nmos clamps on la leak about 1 na each when fast and hot, out of the r leg's diode. that offsets the
+* gate leakage of the r leg's cascodes from pc into nc, which flows the other way, so na is left unclamped.
 xpdb pb pdb vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, leaks a few pa
 xpdc pc pdb vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
 xpdla la pd vss vss sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ narrow and long
 xpdlb la pd vss vss sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ copy of xpdla
-xpdn na pd vss vss sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ copy of xpdla
 .ends ref
