@@ -37,7 +37,7 @@ xcsense sense vss cap_cmim w=3.65u l=3.65u $ 20 ff
 * sense is fed by five cascoded replica units at the diode leg's density and sunk by three mirror fingers in series
 * on la, which carry 26/3 units exp(-v_r/u_t). the sink wins by 1.73 with the core off and loses by 1.15 at the
 * operating point, so sense rises once v_r passes about 80% of its value, and only while the replica cascodes have
-* headroom. on a fast and hot ramp the stack is still short of saturation at the trip, which brings it down to about 60%.
+* headroom. on a fast and hot ramp the stack is still short of saturation at the trip, which brings it down to about 70%.
 xmru1 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru2 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru3 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
@@ -64,7 +64,7 @@ xmrk sense armed la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd
 xmfb sense senseb ru vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, a fast snap of sense stalled the timestep
 
 * alive = sense and not pd
-xmi1n senseb sense vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ small gate, its tunnelling at 1 v held sense 0.3 v below the rail when fast and hot
+xmi1n senseb sense vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ small gate, the gate current of a 0.15/2 held sense 0.3 v below the rail when fast and hot
 xmi1p senseb sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ beats the off nmos at a few hundred mv of rail when fast and hot
 xmo1n alive senseb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ nor
 xmo2n alive pd vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ nor

@@ -19,11 +19,22 @@ The loop comes out on LA (the NMOS diode of the R leg) and LB (the gate of the
 2:1 output). The parent ties them and the stability testbench breaks the loop
 there.
 
-The start-up arms a kick capacitor low in power-down. A PMOS pull-down on PC
-injects until a level detector trips. The detector compares a cascoded
-replica unit (density J1 at PB) with a sink of narrow devices gated from LA,
-which carries the R leg current. Their ratio is 2 r exp(-V_R/U_T), so the
-trip follows V_R, and with it the core current, rather than a fixed ratio.
+The start-up arms a kick capacitor low in power-down, and a PMOS pull-down
+on PC injects while the kick is low. Only one unit copy of the core current,
+gated from PB, charges the capacitor, so the kick cannot end while the core is
+off, however low the rail is. Once the kick passes mid-supply it is latched to
+the rail, so the injector is fully off in normal operation.
+
+ALIVE comes from a level detector. Five cascoded replica units at the diode
+leg's density feed a node (sense) that three mirror fingers in series on LA
+pull down. The fingers carry 26/3 units times exp(-V_R/U_T), so the sink wins
+by 1.73 with the core off and loses by 1.15 at the operating point, and sense
+rises once V_R passes about 80% of its value. The replica can only lift sense
+while its cascodes have headroom. Sense is held low through LA until the kick
+capacitor has left VSS, because with the core off the replica and the sink
+only leak and sense would float. Small capacitors to the rails set sense,
+senseb and that hold signal at the start of a supply ramp, while every device
+of the start-up is still below threshold.
 
 Results
 -------
@@ -31,33 +42,38 @@ Results
 ``signoff sim signoff/silretinabias.toml start --corner C`` and ``stab``, on the
 schematic. The wake and ramp rows are the locked startup_wake and
 startup_ramp rows. vr_ut is V_R over kT/q at the corner temperature, taken
-1.6 ms into the wake record.
+1.6 ms into the wake record. iq_na is the supply current of ref and startup,
+the probe's unit copy taken off. alive_ramp_pct is V_R, as a share of its final
+value, when ALIVE first rises on the ramp, and alive_us is the time from PD
+falling to ALIVE.
 
-============ ========= ========= ========= =========== ======== ======
-Corner       wake_pct  ramp_pct  vr_ut     unit_pa     iq_na    pm_deg
-============ ========= ========= ========= =========== ======== ======
-tt           100.66    100.05    0.69167   620.3       99.2     180
-slow_cold    83.0      none      0.68855   467.0       74.1     180
-fast_hot     99.95     100.01    0.70632   902.9       362.5    180
-============ ========= ========= ========= =========== ======== ======
+============ ======== ======== ======= ======= ===== ============== ======== ======
+Corner       wake_pct ramp_pct vr_ut   unit_pa iq_na alive_ramp_pct alive_us pm_deg
+============ ======== ======== ======= ======= ===== ============== ======== ======
+tt           102.32   100.04   0.69127 619.7   101.3 84.5           6.7      180
+slow_cold    102.92   98.24    0.68850 467.0   75.8  81.8           102.6    180
+fast_hot     100.66   100.01   0.68686 861.5   153.2 68.6           0.56     180
+============ ======== ======== ======= ======= ===== ============== ======== ======
 
-Against tt, vr_ut is 0.45% low at slow_cold and 2.1% high at fast_hot, so the
-1% bound holds at slow_cold only. The loop gain stays below 0 dB at every
-frequency (0.57 to 0.59 at DC, positive feedback), so pm_deg prints 180. The
-header drops 2.7 to 3.0 mV at 0.5 uA and leaks 0.22 nA at fast_hot with PD high.
+Against tt, vr_ut is 0.40% low at slow_cold and 0.64% low at fast_hot. At
+fast_hot the reference itself draws 136 nA, because the unit current is 1.39
+times its tt value (R_ref at bcs and 70 C), and the start-up 16 nA, most of it
+the off current of the lv NMOS in the logic. The loop gain stays below 0 dB at
+every frequency (0.59 at DC, positive feedback), so pm_deg prints 180. The
+header drops 2.7 to 3.0 mV at 0.5 uA and leaks 0.22 nA at fast_hot with PD
+high.
 
-Unmet
------
+Open points
+-----------
 
-- vr_ut at fast_hot is 2.1% above its tt value (limit 1%).
-- At slow_cold the wake reaches only 83% at 100 us, and on the supply ramp
-  the core never starts (ramp_pct not printed).
-- On the ramp ALIVE rises while the core current is still low: at tt at
-  0.72 V with V_R at 1.5% of its final value (alive_ramp_pct), at fast_hot at
-  0.30 V. On the wake ALIVE rises during the overshoot, above 100%.
-- At fast_hot ref and startup draw 362 nA against 99 nA at tt. The excess
-  has not been traced to a device yet. The sense inverter is the first
-  suspect.
+- At slow_cold ALIVE rises about 100 us after PD falls, because the hold on
+  sense is released only once the single kick unit has charged the kick
+  capacitor to the hold threshold. The sequencer's count starts from ALIVE.
+- The wake settles from an overshoot of the kick, and at 100 us it is still
+  2.3% high at tt and 2.9% high at slow_cold, against the 5% bound.
+- The vr_ut result at fast_hot relies on the leakage of the two LA clamps
+  offsetting the gate leakage of the R leg's cascodes. The two are different
+  mechanisms and only the three signoff corners were run, not the crossings.
 - The PD current of the whole macro was not run. The header alone leaks
   0.22 nA at fast_hot.
 
@@ -129,3 +145,57 @@ Detector on the ramp
    because the stack's own nodes are still charging. Sense therefore rises
    early. This is not fixed yet. A sink of less gate area, or a delay on the
    rising edge of ALIVE matched to the stack, are the candidates.
+
+Kick cleared by the detector
+   With the kick cleared by the level detector, the core did not start on the
+   1 ms ramp at slow_cold (ramp_pct not printed, 86 fA at the end of the
+   record). At a rail of 0.3 V sense floated above the inverter threshold, the
+   kick was cleared before the core could run, and nothing armed it again. On
+   the wake the detector tripped at 44% of V_R, 9 us after PD fell, and the
+   core crept up from 66% with a time constant near 80 us (wake_pct 83.0).
+   The kick capacitor is now charged by a unit copy of the core current alone.
+   That gave wake_pct 100.3 and ramp_pct 98.1 at slow_cold on the first run.
+
+Injector left on by its own off current
+   With the unit alone, kickb settled at 1.108 V of 1.32 V at fast_hot, where
+   the injector's off current equals the unit, so about a unit went on flowing
+   out of PC. The kick is now latched to the rail past mid-supply.
+
+Unit count on the kick
+   Four units on the kick capacitor ended the kick before the core was up at
+   slow_cold (wake_pct 89.6, ramp_pct 72 in a scratch transient), and halving
+   the capacitor to 49 fF gave ramp_pct 84.6 at slow_cold and left ALIVE low on
+   the tt ramp. Both were reverted to one unit on 96 fF. The injector was
+   widened to 2/0.5 um, because at slow_cold PC sits only just above its
+   threshold and the 0.5/1 um injector gave little current there.
+
+Sense at mid-rail and supply current at fast_hot
+   The 362 nA at fast_hot came from the sense inverter. Sense rested at 0.835 V
+   of 1.32 V, where the sink stack and the replica unit balanced, and the
+   inverter drew about 0.2 uA. With the new detector sense still rested 0.3 V
+   below the rail, with 24 nA through the inverter, until the NMOS of the
+   inverter was made small (0.15/0.3 um). The supply current of ref and
+   start-up is now 153 nA at fast_hot.
+
+ALIVE at a rail of 0.2 to 0.5 V
+   On the slow_cold ramp the header lifts VDDA_SW from 0.05 to 0.3 V within
+   50 us, and junction coupling took sense and ALIVE up with it while every
+   device was below threshold (a glitch of ALIVE at 0.31 V of VDDA). The
+   capacitors on sense, senseb and the hold signal removed it. At fast_hot the
+   off current of the inverter's NMOS beat its 0.15/2 um PMOS at a rail of
+   0.33 V, so ALIVE rose at 22% of V_R. The PMOS is now 0.3/0.5 um. With four
+   units against four fingers the detector then tripped at 46% on the fast_hot
+   ramp, because the sink stack is not yet saturated at the inverter
+   threshold, so the ratio was moved to five units against three fingers
+   (68.6%). A 0.15/0.15 um cascode bypass made the snap of sense so fast that
+   the transient stopped with 'timestep too small' on the slow_cold ramp, so
+   the bypass is 0.15/2 um.
+
+Clamp balance
+   The clamp on NA returned half of the LA clamps' leakage to the diode leg.
+   Without it, the LA clamps take about as much from the R leg's diode as the
+   cascode gate leakage adds, and vr_ut at fast_hot went from 2.25% above its
+   tt value to 0.64% below (0.70760 to 0.68686, with tt at 0.69127). NA is no
+   longer clamped in power-down, and the wake from PD still meets its row at
+   every corner.
+
