@@ -1,38 +1,75 @@
 .subckt startup VDD VSS PD PDB PB PC LA ALIVE
 
-* kick, charged through the pdb edge or the supply ramp
-* no static pull-up on kick, so the cell draws only the replica unit once the core runs
-xckick kick pdb cap_cmim w=11.5u l=11.5u $ 200 fF against about 10 fF on kick
-xmkr kick pd vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ holds kick low in power-down
-xmkoff kick sense vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ clears kick once the core runs
+* kick, low while armed
+* kickb holds its level on the capacitor while the rail comes up, so the injector runs on a wake and on a supply ramp alike.
+* only a unit copy of the core current lifts it, so the kick cannot end while the core is off, however low the rail.
+xckick kickb vss cap_cmim w=8u l=8u $ 96 ff against a few ff of gate and junction
+xmkr kickb pd la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ arms the kick in power-down, source on la, see xmrd
+xmkoff kickb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ one unit, clears the kick with the core's own current
 
-* injector pulls pc down until kick is cleared, which opens the diode stack of the core
-xminj pc kick vss vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ microamps at full kick, small leakage on pc once off
+* kickb latched to the rail once past mid-supply
+* without it kickb settles where the injector's off current equals the units, and the injector then feeds about
+* a unit into pc when fast and hot.
+xmkl kickb kick vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weaker than xmkr in power-down
 
-* replica unit against a fraction of a unit from la
-* sense rises only once a cascoded unit delivers its current with its drain above the inverter trip
-xmru ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ one unit
-xmrc sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
-* sink of about 0.4 unit, a stack of wide devices because a single narrow one drifts to twice a unit when fast and hot
-xmrs1 sense la sk1 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs2 sk1 la sk2 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs3 sk2 la sk3 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs4 sk3 la sk4 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs5 sk4 la sk5 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs6 sk5 la sk6 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs7 sk6 la sk7 vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
-xmrs8 sk7 la vss vss sg13_lv_nmos w=0.5u l=50u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ w/l 1/800 of xmn1 as a stack of 8
+* injector
+* a pmos pull-down on pc stops by itself near its threshold, and once off its gate sits above pc, so it leaks nothing into the diode leg.
+xminj vss kickb pc vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ wide, pc sits only just above its threshold when slow and cold
 
-xmrd1 sense pd reset vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ power-down reset, stacked because one device leaked more than a unit when fast and hot
-xmrd2 reset pd vss vss sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
+* kick, buffered
+xmkin kick kickb vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long against crowbar on the slow kickb edge
+xmkip kick kickb vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
+
+* armed until kickb has left vss
+* a low threshold, so that the detector is released as soon as the core carries current, long before the kick ends.
+xman armed kickb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ strong against xmap
+xmap armed kickb vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak
+
+* levels below the thresholds
+* at the start of a supply ramp every device here is below threshold, and the header lifts the rail by a few
+* hundred mv within tens of us. the capacitors then set the levels, armed and senseb high and sense low, so that
+* junction coupling cannot raise alive.
+xcarmed vdd armed cap_cmim w=3.65u l=3.65u $ 20 ff
+xcsenseb vdd senseb cap_cmim w=3.65u l=3.65u $ 20 ff
+xcsense sense vss cap_cmim w=3.65u l=3.65u $ 20 ff
+
+* level detector
+* sense is fed by five cascoded replica units at the diode leg's density and sunk by three mirror fingers in series
+* on la, which carry 26/3 units exp(-v_r/u_t). the sink wins by 1.73 with the core off and loses by 1.15 at the
+* operating point, so sense rises once v_r passes about 80% of its value, and only while the replica cascodes have
+* headroom. on a fast and hot ramp the stack is still short of saturation at the trip, which brings it down to about 70%.
+xmru1 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmru2 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmru3 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmru4 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmru5 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrc1 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
+xmrc2 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
+xmrc3 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
+xmrc4 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
+xmrc5 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
+xmrs1 sense la sk1 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
+xmrs2 sk1 la sk2 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
+xmrs3 sk2 la vss vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
+
+* resets of sense
+* an off lv nmos leaks 1 to 3 na when fast and hot whatever its length, more than a unit. with their sources on la,
+* which is clamped to vss in power-down and sits near 0.15 v while running, the resets leak a hundred times less.
+* sense is held low while the kick is armed, because with the core off both replica and sink only leak and sense would float.
+xmrd sense pd la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ narrow, leaks into la
+xmrk sense armed la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
+
+* bypass of the replica cascodes once sense trips
+* sense then rests near the rail, and the inverter draws no crowbar current.
+xmfb sense senseb ru vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, a fast snap of sense stalled the timestep
 
 * alive = sense and not pd
-xmi1n senseb sense vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long against crowbar on a slow input
-xmi1p senseb sense vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
+xmi1n senseb sense vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ small gate, the gate current of a 0.15/2 held sense 0.3 v below the rail when fast and hot
+xmi1p senseb sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ beats the off nmos at a few hundred mv of rail when fast and hot
 xmo1n alive senseb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ nor
 xmo2n alive pd vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ nor
 xmo1p nor1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=2.4u pd=2.4u $ series pair, twice the width
 xmo2p alive senseb nor1 vdd sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=2.4u pd=2.4u $ same
 
-cwire_kick kick vss 5f
+cwire_kickb kickb vss 5f
 .ends startup
