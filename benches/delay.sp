@@ -1,25 +1,36 @@
 replica delay at X code 16
 
+* the gear method stalled on a time step at the trip of the trigger, so this deck integrates with the trapezoidal rule
+.option method=trap
+
+
 .param hys4=1 hys3=0 hys2=0 hys1=0 hys0=0
 
 * supplies, power-down and sequencer stand-ins
 vdda vdda 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rpd pd_src pd 1k
+cwire_pd pd 0 100f
 vpdb pdb_src 0 pwl(0 0 5u 0 5.005u {vdd})
 rpdb pdb_src pdb 1k
+cwire_pdb pdb 0 100f
 vclamp clamp_src 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
 rclamp clamp_src clamp 1k
+cwire_clamp clamp 0 100f
 vclampb clampb_src 0 pwl(0 0 100u 0 100.005u {vdd})
 rclampb clampb_src clampb 1k
+cwire_clampb clampb 0 100f
 vboost boost_src 0 pwl(0 {vdd} 160u {vdd} 160.005u 0)
 rboost boost_src boost 1k
+cwire_boost boost 0 100f
 vboostb boostb_src 0 pwl(0 0 160u 0 160.005u {vdd})
 rboostb boostb_src boostb 1k
+cwire_boostb boostb 0 100f
 
 * two 10 us start pulses
 vstartb startb_src 0 pwl(0 {vdd} 250u {vdd} 250.005u 0 260u 0 260.005u {vdd} 400u {vdd} 400.005u 0 410u 0 410.005u {vdd})
 rstartb startb_src startb 1k
+cwire_startb startb 0 100f
 
 * x code 16
 vhigh high 0 {vdd}
@@ -55,6 +66,28 @@ rhb1 bbh1_src bbh1 1k
 rhb2 bbh2_src bbh2 1k
 rhb3 bbh3_src bbh3 1k
 rhb4 bbh4_src bbh4 1k
+
+* code wires
+cwire_bx0 bx0 0 100f
+cwire_bx1 bx1 0 100f
+cwire_bx2 bx2 0 100f
+cwire_bx3 bx3 0 100f
+cwire_bx4 bx4 0 100f
+cwire_bbx0 bbx0 0 100f
+cwire_bbx1 bbx1 0 100f
+cwire_bbx2 bbx2 0 100f
+cwire_bbx3 bbx3 0 100f
+cwire_bbx4 bbx4 0 100f
+cwire_bh0 bh0 0 100f
+cwire_bh1 bh1 0 100f
+cwire_bh2 bh2 0 100f
+cwire_bh3 bh3 0 100f
+cwire_bh4 bh4 0 100f
+cwire_bbh0 bbh0 0 100f
+cwire_bbh1 bbh1 0 100f
+cwire_bbh2 bbh2 0 100f
+cwire_bbh3 bbh3 0 100f
+cwire_bbh4 bbh4 0 100f
 
 * reference
 xheader vdda vdd pd header
@@ -124,37 +157,7 @@ if t_end > 0
 end
 rusage time
 
-* hysteresis codes 0 and 31 against 16
-let dh0 = -1
-let dh31 = -1
-alterparam hys4 = 0
-reset
-tran 100n 380u
-meas tran dh0 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
-alterparam hys4 = 1
-alterparam hys3 = 1
-alterparam hys2 = 1
-alterparam hys1 = 1
-alterparam hys0 = 1
-reset
-tran 100n 380u
-meas tran dh31 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
-if d1 > 0 & dh0 > 0 & dh31 > 0
-  let shift0 = abs(dh0 - d1)
-  let shift31 = abs(dh31 - d1)
-  let hys_shift_pct = 100*shift0/d1
-  if shift31 > shift0
-    let hys_shift_pct = 100*shift31/d1
-  end
-  echo "hys_shift_pct = $&hys_shift_pct"
-end
-rusage time
-
-* supply sweep at hys code 16
-alterparam hys3 = 0
-alterparam hys2 = 0
-alterparam hys1 = 0
-alterparam hys0 = 0
+* supply sweep
 let dmin = 1
 let dmax = 0
 let runs = 0

@@ -1,14 +1,25 @@
 whole macro from power-down through READY to a replica delay
 
-* supplies and inputs through 1 kohm with 5 ns edges
+* the sequencer runs as its synthesised gate netlist in Icarus, made by make rtl, and the top level joins the listed cells.
+* at transistor level the 1 MHz clock costs about 20 s of cpu a simulated microsecond of the whole macro, see doc/notes/sequencer-cpu-time.rst
+.include $ROOT/build/rtl/seq_cosim.sp
+.include $ROOT/cells/silretinabias.sp
+
+* the gear method stalled on a time step where the clamp released every column at once, so this deck integrates with the trapezoidal rule
+.option method=trap
+
+* supplies and inputs through 1 kohm with 5 ns edges and 100 fF of wire
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vpd pd_src 0 pwl(0 {vddd} 10u {vddd} 10.005u 0)
 rpd pd_src pd 1k
+cwire_pd pd 0 100f
 vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
+cwire_clk clk 0 100f
 vstart start_src 0 pwl(0 0 310u 0 310.005u {vddd} 320u {vddd} 320.005u 0)
 rstart start_src start 1k
+cwire_start start 0 100f
 vhigh high 0 {vddd}
 
 * code 16 on every channel
@@ -43,25 +54,13 @@ xdut vdda vddd 0 pd clk code_x0 code_x1 code_x2 code_x3 code_x4 code_y0 code_y1
 cwire_vtop vtop 0 200f
 cwire_vbot vbot 0 200f
 
-* column loads, pixel drains on a bench supply
-* column load: 4 x 4 diode, 127 pixel devices and wire
+* column load: the 4 x 4 diode, 127 pixel devices and wire
+* no mismatch is drawn here, so each string of four carries the four parallel strings as m=4
 .subckt column tap pix vss
-xd11 tap tap d12 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd12 d12 tap d13 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd13 d13 tap d14 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd14 d14 tap vss vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd21 tap tap d22 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd22 d22 tap d23 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd23 d23 tap d24 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd24 d24 tap vss vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd31 tap tap d32 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd32 d32 tap d33 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd33 d33 tap d34 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd34 d34 tap vss vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd41 tap tap d42 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd42 d42 tap d43 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd43 d43 tap d44 vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd44 d44 tap vss vss sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd1 tap tap d2 vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd2 d2 tap d3 vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd3 d3 tap d4 vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd4 d4 tap vss vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 vmeter pix drain 0
 xpixels drain tap vss vss sg13_lv_nmos w=0.15u l=20u m=127 as=0.045p ad=0.045p ps=0.9u pd=0.9u
 cwire_column tap vss 0.3p
@@ -104,7 +103,7 @@ xcol_h7 h7 pix 0 column
 .control
 set num_threads=1
 save v(ready) v(start) v(dly_out) i(v.xcol_x0.vmeter) i(v.xcol_x1.vmeter) i(v.xcol_x2.vmeter) i(v.xcol_x3.vmeter) i(v.xcol_x4.vmeter) i(v.xcol_x5.vmeter) i(v.xcol_x6.vmeter) i(v.xcol_x7.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_y1.vmeter) i(v.xcol_y2.vmeter) i(v.xcol_y3.vmeter) i(v.xcol_y4.vmeter) i(v.xcol_y5.vmeter) i(v.xcol_y6.vmeter) i(v.xcol_y7.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_p1.vmeter) i(v.xcol_p2.vmeter) i(v.xcol_p3.vmeter) i(v.xcol_p4.vmeter) i(v.xcol_p5.vmeter) i(v.xcol_p6.vmeter) i(v.xcol_p7.vmeter) i(v.xcol_h0.vmeter) i(v.xcol_h1.vmeter) i(v.xcol_h2.vmeter) i(v.xcol_h3.vmeter) i(v.xcol_h4.vmeter) i(v.xcol_h5.vmeter) i(v.xcol_h6.vmeter) i(v.xcol_h7.vmeter)
-tran 200n 440u
+tran 500n 440u
 let half = v(vddd)[0]/2
 let d1 = -1
 meas tran d1 trig v(start) val=$&half fall=1 targ v(dly_out) val=$&half rise=1 td=321u

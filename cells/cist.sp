@@ -23,14 +23,20 @@ xms7 ms7 VC ms6 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xms8 sense VC ms7 VDD sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmk sense nd VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.09p ad=0.09p ps=2.2u pd=2.2u $ copy of xmnd, at the same vds when balanced
 
-* hysteresis, steered in only once out is high
-* before the trip the tap runs into a dummy column diode, so the trip point does not move with the code
-xmhon sense OUTB HYS VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmhoff hd OUT HYS VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmh1 hd hd h1 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device, four in series as one column string
-xmh2 h1 hd h2 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xmh3 h2 hd h3 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xmh4 h3 hd VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* hysteresis, acting only once out is high
+* the tap always runs into its own column string, and a copy of that string steals its current from the
+* reference diode while out is high, so the trip point stays at vbot and only the return threshold moves.
+* steering the tap itself onto the sense node left it floating at hys code 0 and stalled the time step.
+xmh1 HYS HYS h1 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device, four in series as one column string
+xmh2 h1 HYS h2 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmh3 h2 HYS h3 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmh4 h3 HYS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc1 hc HYS c1 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ copy of the string
+xmc2 c1 HYS c2 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc3 c2 HYS c3 VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmc4 c3 HYS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmsw1 nd OUT hs VSS sg13_lv_nmos w=0.15u l=5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ stacked, its off leak must stay far below the 5 na reference
+xmsw2 hs OUT hc VSS sg13_lv_nmos w=0.15u l=5u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * gain stage
 * 0.15/4 leaks under 0.5 na at vgs = 0 when fast and hot, a fifth of its load
@@ -50,7 +56,10 @@ xmop OUT gain VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0
 xmobn OUTB OUT VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xmobp OUTB OUT VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
-cwire_sense sense VSS 1f
+cwire_sense sense VSS 10f
+cwire_gain gain VSS 5f
+cwire_nd nd VSS 5f
+cwire_hc hc VSS 2f
 cwire_out OUT VSS 2f
 
 .ends cist

@@ -36,3 +36,18 @@ Timestep failure
 ----------------
 
 Every failure is at a clock edge a few cycles after the counter starts, with Newton iterations failing at the last point (1,212 iterations) rather than a truncation error. Changes of the step limit, itl4, rshunt and gmin only move it by a few cycles, while KLU or the trapezoidal method with reltol 1e-3 ran the 20 us that were tried. The cause is not yet found. The kit's lv MOS subcircuits instantiate PSP with ngcon = 2, so every gate on the clock net has an internal gate node, which is the first suspect.
+
+Whole macro
+-----------
+
+The whole macro with the transistor-level sequencer was run at tt from the wake bench's netlist (plain
+ngspice, one thread, trapezoidal rule, reltol 1e-3). The first 10 us, with the sequencer held in reset, took
+about 150 s, and the counting phase ran at about 22 s of CPU a simulated microsecond. The 440 us wake record
+would take about 2.7 hours a corner, and the 1.3 ms ramp about 8 hours, against a CI budget of two hours for
+everything.
+
+The whole-macro benches (wake, pd, iq and ramp) therefore run the sequencer as its synthesised gate netlist,
+the same Yosys output that ``rtl/spice_netlist.py`` turns into SPICE, compiled by Icarus with the kit's cell
+models and joined to the analog netlist through XSPICE bridges and d_cosim (``build/rtl/seq_cosim.sp``). The
+bridges drive each output through 5 kohm, the drive of a size-1 cell. The transistor-level netlist stays in
+``benches/seqtran.sp``, and a whole-macro run with it remains open in ``signoff/pending``.

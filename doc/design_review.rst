@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was reviewed twice before and after the first circuits. Each finding below is a failing case that
+the reviewers worked by hand or showed in a run, with its severity, the repair in the design, and the row or
+run that covers it. Rows named here are locked rows of ``signoff/silretinabias.limits.toml`` unless they are
+marked as the project's own. A cover that is not built yet names the later work, and its item stands in
+``signoff/pending``.
+
+Plan review
+-----------
+
+== ======================================================= ========= ========================================================== ==========================================
+No Failing case                                            Severity  Repair                                                     Cover
+== ======================================================= ========= ========================================================== ==========================================
+1  Gate tunnelling of a thin-oxide C_D draws 0.2 to 3 nA   serious   C_D is cap_cmim, R_ref carries about 45% rsil              delay_spread at every corner, droop_pct
+   against a 1 to 1.6 nA tap at fast_hot                                                                                        printed by the delay bench
+2  The rx output settles long before the column node, so   serious   settling is measured on the 127 pixel devices of each      settle_wake, settle_ramp
+   a tap-side measurement hides the column                           column, and BOOST precharges the column
+3  Settling scales with 1/code, so code 1 cannot settle    serious   the count scales with the smallest code (finding 16)       the code-1 run at slow_cold, a later make
+   in 300 us                                                                                                                    target (pending)
+4  Reset through the 10 nA top branch takes 47 to 105 us   serious   the sink stays on VC during reset and VC is switched onto  repeat_pct printed by the delay bench
+                                                                     VTOP, whose branch carries 20 nA; CLAMP also holds VC on
+                                                                     VTOP during the wake-up
+5  The array pixels never received the swing               serious   VTOP and VBOT are ports, and the replica resets onto the   delay bench and wake bench
+                                                                     exported VTOP and trips against the exported VBOT
+6  Passive and transistor extremes pair beyond the         serious   cap_cmim does not follow the transistor corner             crossings run before the corners close
+   locked corners                                                                                                               (later work)
+7  The ramp bench may take 13 to 49 minutes a corner       serious   the counter clock is gated, CI prints every bench's time   CI output, doc/notes/sequencer-cpu-time.rst
+8  The delay carries n, so a design sized without it is    moderate  C_D is centred by simulation of the whole chain            main_typical
+   20 to 30% long
+9  Always-on DAC units were under-counted                  moderate  the unit is 625 pA                                         quiescent
+10 The rsil section was understated                        moderate  R_ref of 220 to 300 kohm with a 45% rsil section           DRC, LVS and extraction of the drawn core
+                                                                                                                                (later work)
+11 A code written while READY is high leaves taps 5% off   moderate  codes are static and set before PD falls                   port table in the README; the sequencer
+   for 340 us                                                                                                                   bench (later work)
+== ======================================================= ========= ========================================================== ==========================================
+
+Second review
+-------------
+
+== ======================================================= ========= ========================================================== ==========================================
+No Failing case                                            Severity  Repair                                                     Cover
+== ======================================================= ========= ========================================================== ==========================================
+12 An NMOS swing on VSS sits at 0.10 and 0.028 V, and the  serious   PMOS swing diodes on VDDA_SW, C_D to the same rail, PMOS   delay_spread, delay_supply
+   delay never ends                                                  trip pair in cist
+13 NMOS diodes at nA sit near V_GS = 0 at fast_hot         serious   pixel device 0.15/20 um, every NMOS diode run at 130 nA/sq dnl at fast_hot, delay at fast_hot
+14 One pixel device in the replica gives 12% delay sigma   serious   replica column diode and sink are 4 x 4 arrays             a 30-seed replica delay row (later work)
+15 A hysteresis current that acts before the trip moves it serious   the HYS tap is steered onto the sense node only while OUT  hys_shift_pct printed by the delay bench
+                                                                     is high
+16 READY rises at a fixed count while code 1 settles 16    serious   the count advances once every 2^k cycles, k from the       sequencer bench at every k (later work)
+   times slower                                                      smallest nonzero code
+17 A final value taken at the end of the record passes a   serious   the final value comes from a static run or from a flat     wake and ramp, tests/test_measure.py
+   slow tail                                                         record end, and a record ending outside 5% fails
+18 The reference leaves its law at the corners             serious   the pair runs deep in weak inversion                       vr_ut printed by the start bench
+19 The boost residue outlasts READY on a real die          serious   column diode as a 4 x 4 array, N_READY counts the          colsettle bench, 30 seeds (later work)
+                                                                     relaxation
+20 Boost units load the rx gate                            moderate  boost units of a quarter of the unit area                  settle_wake at slow_cold
+21 A probe source inside ref                               moderate  the loop comes out on the ports LA and LB                  stability
+22 Bench faults: a delay bench that stops on a time step   moderate  repaired in the benches                                    every row measured at every corner in CI
+   and a start bench with no ALIVE crossing
+== ======================================================= ========= ========================================================== ==========================================
