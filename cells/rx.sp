@@ -1,40 +1,88 @@
-.subckt rx VDD VSS LINE PC CLAMP CLAMPB BOOST BOOSTB PD TAP
+.subckt rx VDD VSS LINE PB PC CLAMP CLAMPB BOOST BOOSTB PD TAP
 
 * diode, five units
-xd0 sd0 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ 12 um2 unit, w/l 0.03 keeps the vgs = 0 leak at 4 pa
-xcd0 LINE PC sd0 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ cascode at the density of the dac cascode, so pc fits
-xd1 sd1 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xcd1 LINE PC sd1 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xd2 sd2 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xcd2 LINE PC sd2 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xd3 sd3 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xcd3 LINE PC sd3 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xd4 sd4 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xcd4 LINE PC sd4 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xd0 sd0 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ 12 um2 unit, w/l 0.03 keeps 2 na/sq at code 1 when fast and hot
+xcd0 LINE PC sd0 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 2 sq cascode on pc
+xd1 sd1 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ unit
+xcd1 LINE PC sd1 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ cascode
+xd2 sd2 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ unit
+xcd2 LINE PC sd2 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ cascode
+xd3 sd3 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ unit
+xcd3 LINE PC sd3 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ cascode
+xd4 sd4 LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ unit
+xcd4 LINE PC sd4 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ cascode
 
 * output unit
 xo so LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ copy of xd0
 xco x PC so VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ copy of xcd0
 
 * tap clamp
-* the unit keeps running into xdump while clamped, so release does not wait for the line node
+* while clamped the unit keeps running into the dump, so release does not wait for the line node
 xtap TAP CLAMP x VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ passes 16 na during boost
-xdump VSS CLAMPB x VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ twin of xtap
+xdump VSS CLAMPB x VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow, its gate sits at vdd while the tap runs and tunnels into x
 
-* column boost
-* 15 extra units into 15 copies of the column diode charge the column at 16 times the tap current to its final vgs.
-xbu sb LINE VDD VDD sg13_lv_pmos w=0.6u l=20u as=0.18p ad=0.18p ps=1.8u pd=1.8u m=15 $ unit size, unmatched
-xbc xb PC sb VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u m=15 $ unit cascode
-xbs x BOOSTB xb VDD sg13_lv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long for its off leak
-xbd TAP TAP sbd VSS sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u m=15 $ column diode size
-* the tap sits a few tens of mv above vss when fast and hot, so the off switch is a long stacked pair
-xbn1 sbd BOOST sbm VSS sg13_lv_nmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xbn2 sbm BOOST VSS VSS sg13_lv_nmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* boost units, a quarter of the unit area at its w/l
+xbu0 sb0 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 3 um2, w/l 0.03 as xo
+xbc0 xb PC sb0 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ w/l 2 as xco
+xbu1 sb1 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc1 xb PC sb1 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu2 sb2 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc2 xb PC sb2 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu3 sb3 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc3 xb PC sb3 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu4 sb4 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc4 xb PC sb4 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu5 sb5 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc5 xb PC sb5 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu6 sb6 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc6 xb PC sb6 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu7 sb7 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc7 xb PC sb7 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu8 sb8 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc8 xb PC sb8 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu9 sb9 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc9 xb PC sb9 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu10 sb10 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc10 xb PC sb10 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu11 sb11 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc11 xb PC sb11 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu12 sb12 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc12 xb PC sb12 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu13 sb13 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc13 xb PC sb13 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbu14 sb14 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
+xbc14 xb PC sb14 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+xbs x BOOSTB xb VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow for the same reason as xdump
 
-* power-down clamp
-* PD has no complement at this port, so a local inverter drives the clamp.
-xpdn pdb PD VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long, leaks about 1 na when fast and hot
+* pixel copies beside the column diode
+xbp0 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp1 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp2 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp3 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp4 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp5 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp6 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp7 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp8 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp9 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp10 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp11 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp12 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp13 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp14 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+
+* copy switch
+* The off leak of the stack is about i0 * w/l, while its gate tunnels into the column during
+* BOOST and its channel charge lands there as BOOST falls. The stack of 1/100 sq trades these,
+* see doc/notes/chain-gate-current.rst. The short device sits on the tap side.
+xbn0 TAP BOOST bn VSS sg13_lv_nmos w=0.15u l=5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ 0.75 um2, small channel charge and gate current onto the tap
+xbn1 bn BOOST copy VSS sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ 1/100 sq and 2.25 um2 of gate for the stack
+
+* power-down clamp of the line
+xpdn pdb PD VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ narrow and long, about 0.2 na off leak when fast and hot
 xpdp pdb PD VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small load on pd
-xclamp LINE pdb VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off leak stays below 10 pa
+xclamp LINE pdb VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off leak stays below 30 pa
 
+cwire_line LINE VSS 100f
+cwire_x x VSS 5f
 .ends rx

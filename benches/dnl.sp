@@ -1,0 +1,182 @@
+DNL of the four channels, codes 0 to 31
+
+* supplies, power-down released
+vdda vdda 0 {vdd}
+vpix pix 0 {vdd}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pdb 1k
+
+* taps released, boost off
+vlow low_src 0 0
+vhigh high_src 0 {vdd}
+rclamp low_src clamp 1k
+rclampb high_src clampb 1k
+rboost low_src boost 1k
+rboostb high_src boostb 1k
+
+* code bits from the swept code, half a step off so that floor() never sits on an integer
+vcode code 0 31
+eb0 b0_src 0 vol='{vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))'
+ebb0 bb0_src 0 vol='{vdd} - v(b0_src)'
+eb1 b1_src 0 vol='{vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))'
+ebb1 bb1_src 0 vol='{vdd} - v(b1_src)'
+eb2 b2_src 0 vol='{vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))'
+ebb2 bb2_src 0 vol='{vdd} - v(b2_src)'
+eb3 b3_src 0 vol='{vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))'
+ebb3 bb3_src 0 vol='{vdd} - v(b3_src)'
+eb4 b4_src 0 vol='{vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))'
+ebb4 bb4_src 0 vol='{vdd} - v(b4_src)'
+rb0_x b0_src b0_x 1k
+rb1_x b1_src b1_x 1k
+rb2_x b2_src b2_x 1k
+rb3_x b3_src b3_x 1k
+rb4_x b4_src b4_x 1k
+rbb0_x bb0_src bb0_x 1k
+rbb1_x bb1_src bb1_x 1k
+rbb2_x bb2_src bb2_x 1k
+rbb3_x bb3_src bb3_x 1k
+rbb4_x bb4_src bb4_x 1k
+rb0_y b0_src b0_y 1k
+rb1_y b1_src b1_y 1k
+rb2_y b2_src b2_y 1k
+rb3_y b3_src b3_y 1k
+rb4_y b4_src b4_y 1k
+rbb0_y bb0_src bb0_y 1k
+rbb1_y bb1_src bb1_y 1k
+rbb2_y bb2_src bb2_y 1k
+rbb3_y bb3_src bb3_y 1k
+rbb4_y bb4_src bb4_y 1k
+rb0_w b0_src b0_w 1k
+rb1_w b1_src b1_w 1k
+rb2_w b2_src b2_w 1k
+rb3_w b3_src b3_w 1k
+rb4_w b4_src b4_w 1k
+rbb0_w bb0_src bb0_w 1k
+rbb1_w bb1_src bb1_w 1k
+rbb2_w bb2_src bb2_w 1k
+rbb3_w bb3_src bb3_w 1k
+rbb4_w bb4_src bb4_w 1k
+rb0_h b0_src b0_h 1k
+rb1_h b1_src b1_h 1k
+rb2_h b2_src b2_h 1k
+rb3_h b3_src b3_h 1k
+rb4_h b4_src b4_h 1k
+rbb0_h bb0_src bb0_h 1k
+rbb1_h bb1_src bb1_h 1k
+rbb2_h bb2_src bb2_h 1k
+rbb3_h bb3_src bb3_h 1k
+rbb4_h bb4_src bb4_h 1k
+
+* reference
+xheader vdda vdd pd header
+xref vdd 0 pd pdb pb pc la la ref
+xstartup vdd 0 pd pdb pb pc la alive startup
+
+* lines other than line 0 end on the supply, since open cascode drains leave the dc sweep singular
+
+* channel x
+xdac_x vdd 0 pb pc b0_x b1_x b2_x b3_x b4_x bb0_x bb1_x bb2_x bb3_x bb4_x pd out_x dac5
+xdist_x vdd 0 out_x pb pc pd l0_x vdda vdda vdda vdda vdda vdda vdda vdda dist
+xrx_x vdd 0 l0_x pb pc clamp clampb boost boostb pd tap_x rx
+xcolumn_x tap_x pix column
+
+* channel y
+xdac_y vdd 0 pb pc b0_y b1_y b2_y b3_y b4_y bb0_y bb1_y bb2_y bb3_y bb4_y pd out_y dac5
+xdist_y vdd 0 out_y pb pc pd l0_y vdda vdda vdda vdda vdda vdda vdda vdda dist
+xrx_y vdd 0 l0_y pb pc clamp clampb boost boostb pd tap_y rx
+xcolumn_y tap_y pix column
+
+* channel w
+xdac_w vdd 0 pb pc b0_w b1_w b2_w b3_w b4_w bb0_w bb1_w bb2_w bb3_w bb4_w pd out_w dac5
+xdist_w vdd 0 out_w pb pc pd l0_w vdda vdda vdda vdda vdda vdda vdda vdda dist
+xrx_w vdd 0 l0_w pb pc clamp clampb boost boostb pd tap_w rx
+xcolumn_w tap_w pix column
+
+* channel h
+xdac_h vdd 0 pb pc b0_h b1_h b2_h b3_h b4_h bb0_h bb1_h bb2_h bb3_h bb4_h pd out_h dac5
+xdist_h vdd 0 out_h pb pc pd l0_h vdda vdda vdda vdda vdda vdda vdda vdda dist
+xrx_h vdd 0 l0_h pb pc clamp clampb boost boostb pd tap_h rx
+xcolumn_h tap_h pix column
+
+* column load
+.subckt column tap pix
+vtap tap top 0
+xd0_0 top top n0_1 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd0_1 n0_1 top n0_2 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd0_2 n0_2 top n0_3 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd0_3 n0_3 top 0 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd1_0 top top n1_1 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd1_1 n1_1 top n1_2 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd1_2 n1_2 top n1_3 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd1_3 n1_3 top 0 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd2_0 top top n2_1 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd2_1 n2_1 top n2_2 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd2_2 n2_2 top n2_3 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd2_3 n2_3 top 0 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd3_0 top top n3_1 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd3_1 n3_1 top n3_2 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd3_2 n3_2 top n3_3 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xd3_3 n3_3 top 0 0 sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+vpix pix drain 0
+xpix drain top 0 0 sg13_lv_nmos w=0.15u l=20u m=127 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+cwire_column top 0 0.3p
+.ends column
+
+* The column node of a 62.5 pA tap takes milliseconds to settle in a transient, and the
+* tap current seen through it lags by up to 5%, so the codes are a dc sweep. It runs down
+* from 31, each point starting from the one before, and counts only while the unit mirror
+* conducts, which the zero-current state of the reference would not.
+.control
+set num_threads=1
+dc vcode 31 0 -1
+let supply = v(vdda)[0]
+let headroom = vecmin(v(vdd) - pb)
+let alive_min = vecmin(v(alive))
+echo "lowest ALIVE over the sweep (V): $&alive_min"
+let current = vector(128)*0
+let code = 0
+while code < 32
+  let current[0+code] = v.xcolumn_x.vtap#branch[31-code]
+  let current[32+code] = v.xcolumn_y.vtap#branch[31-code]
+  let current[64+code] = v.xcolumn_w.vtap#branch[31-code]
+  let current[96+code] = v.xcolumn_h.vtap#branch[31-code]
+  let code = code + 1
+end
+
+* dnl of each channel
+let worst = 0
+let missing = 0
+let channel = 0
+while channel < 4
+  let base = 32*channel
+  let lsb = (current[base+31] - current[base])/31
+  if lsb <= 0
+    let missing = missing + 1
+  end
+  let code = 1
+  while code < 32
+    let step = (current[base+code] - current[base+code-1])/lsb - 1
+    if abs(step) > worst
+      let worst = abs(step)
+    end
+    let code = code + 1
+  end
+  let channel = channel + 1
+end
+
+let zero = current[0]*1e12
+let low = current[1]*1e12
+let mid = current[2]*1e12
+let high = current[3]*1e12
+echo "channel x tap at codes 0, 1, 2, 3 (pA): $&zero $&low $&mid $&high"
+let tap16 = current[16]*1e9
+let tap31 = current[31]*1e9
+echo "tap_x_code16_na = $&tap16"
+echo "tap_x_code31_na = $&tap31"
+if headroom > 0.05 and missing = 0
+  echo "worst_lsb = $&worst"
+end
+.endc
+.end
