@@ -62,6 +62,18 @@ two of 0.15/40 in series                   not run      221 us       not run    
 The committed stack is 1/100 square with 2.25 um2 of gate. Its off leak takes
 about 12% of the pixel current at fast_hot (243 nA at the record end against
 275 nA with the 1/500 stack), and the column still ends the boost 0.9 to 3 times
-above its final current. Minimum-length devices tunnel about a twentieth as much
+above its final current. In ``dnl`` at fast_hot the tap of channel X at code 16
+reads 1.099 nA with this stack and 1.362 nA with the 1/500 stack, and code 0
+reads -33 pA, so the leak also shifts every low code by about half an LSB. Minimum-length devices tunnel about a twentieth as much
 per um2 (0.3 pA for 0.15/0.13 against 105 pA for 0.15/2 at tt), so a long stack
 of minimum-length devices is the next candidate.
+
+Code 0 at slow_cold
+-------------------
+
+At slow_cold the operating point at code 0 does not converge (gmin and source
+stepping fail), whether the sweep ends at code 0 or starts there, and a shunt of
+1e14 ohm on every node did not help. The failed point reads 21 to 78 pA with
+the unit mirror near cut-off, so the headroom guard holds worst_lsb back and
+``dnl`` gives no figure at slow_cold. Codes 1 to 31 converge there (49.1, 97.3
+and 144.9 pA at codes 1 to 3, 1.440 nA at code 31 on channel X).
