@@ -1,7 +1,8 @@
 replica delay at X code 16
 
-* the gear method stalled on a time step at the trip of the trigger, so this deck integrates with the trapezoidal rule
-.option method=trap
+* with the default method and reltol the time step stalled near the trip of the trigger at tt, seemingly at random;
+* the trapezoidal rule with reltol 1e-5 ran every case tried
+.option method=trap reltol=1e-5
 
 
 .param hys4=1 hys3=0 hys2=0 hys1=0 hys0=0
@@ -158,9 +159,7 @@ end
 rusage time
 
 * supply sweep
-let dmin = 1
-let dmax = 0
-let runs = 0
+* each tran opens a plot of its own, so the three delays are read back from tran2 to tran4 at the end
 foreach supply 1.08 1.2 1.32
   alterparam vdd = $supply
   reset
@@ -168,17 +167,25 @@ foreach supply 1.08 1.2 1.32
   let ds = -1
   let half = $supply/2
   meas tran ds trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
-  if ds > 0
-    let runs = runs + 1
-    if ds < dmin
-      let dmin = ds
-    end
-    if ds > dmax
-      let dmax = ds
-    end
-  end
 end
-if runs = 3
+let d108 = tran2.ds
+let d120 = tran3.ds
+let d132 = tran4.ds
+if d108 > 0 & d120 > 0 & d132 > 0
+  let dmin = d108
+  let dmax = d108
+  if d120 < dmin
+    let dmin = d120
+  end
+  if d132 < dmin
+    let dmin = d132
+  end
+  if d120 > dmax
+    let dmax = d120
+  end
+  if d132 > dmax
+    let dmax = d132
+  end
   let supply_shift_pct = 100*(dmax - dmin)/dmin
   echo "supply_shift_pct = $&supply_shift_pct"
 end

@@ -1,7 +1,8 @@
 replica delay at X code 16 against HYS codes 0 and 31
 
-* the gear method stalled on a time step at the trip of the trigger, so this deck integrates with the trapezoidal rule
-.option method=trap
+* with the default method and reltol the time step stalled near the trip of the trigger at tt, seemingly at random;
+* the trapezoidal rule with reltol 1e-5 ran every case tried
+.option method=trap reltol=1e-5
 
 
 .param hys4=1 hys3=0 hys2=0 hys1=0 hys0=0
@@ -129,6 +130,8 @@ meas tran d16 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half ri
 alterparam hys4 = 0
 reset
 tran 100n 380u
+let half = v(vdda)[0]/2
+let dh0 = -1
 meas tran dh0 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
 alterparam hys4 = 1
 alterparam hys3 = 1
@@ -137,7 +140,13 @@ alterparam hys1 = 1
 alterparam hys0 = 1
 reset
 tran 100n 380u
+let half = v(vdda)[0]/2
+let dh31 = -1
 meas tran dh31 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
+* each tran opens a plot of its own, so the delays are read back from their plots
+let d16 = tran1.d16
+let dh0 = tran2.dh0
+let dh31 = tran3.dh31
 if d16 > 0 & dh0 > 0 & dh31 > 0
   let shift0 = abs(dh0 - d16)
   let shift31 = abs(dh31 - d16)

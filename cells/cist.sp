@@ -38,6 +38,13 @@ xmc4 c3 HYS VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.
 xmsw1 nd OUT hs VSS sg13_lv_nmos w=0.15u l=5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ stacked, its off leak must stay far below the 5 na reference
 xmsw2 hs OUT hc VSS sg13_lv_nmos w=0.15u l=5u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
+* latch, one unit onto the sense node once out is high
+* the sink stops at the trip, which leaves vc at the balance point, and without this the trigger hovered there
+* with its output near mid-rail and its crowbar current pulling the rail, and c_d with it, back across the trip.
+xmlu la1 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmlc la2 PC la1 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xmls sense OUTB la2 VDD sg13_lv_pmos w=0.15u l=5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, its off leak is a thousandth of the reference
+
 * gain stage
 * 0.15/4 leaks under 0.5 na at vgs = 0 when fast and hot, a fifth of its load
 xmg gain sense VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u
@@ -53,8 +60,8 @@ xmgc4 gain PC g4 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.
 * output inverters
 xmon OUT gain VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long against crowbar on the slow gain node
 xmop OUT gain VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xmobn OUTB OUT VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xmobp OUTB OUT VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xmobn OUTB OUT VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long against crowbar on the rail that c_d is tied to
+xmobp OUTB OUT VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 cwire_sense sense VSS 10f
 cwire_gain gain VSS 5f

@@ -39,16 +39,21 @@ xms44 s44 TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=
 * sink steering
 * the sink stays on vc through the reset, so no node at another level is shared onto c_d when start falls.
 * its 1 na then loads vtop by a twentieth of the top branch, a fixed ratio that the centring of c_d absorbs.
+* once stopped, the sink runs into vtop as well, so its node waits at the reset level and the trigger may
+* release late in the start pulse without sharing any charge onto c_d.
 xmrun sink STOP VC VDD sg13_lv_pmos w=0.15u l=0.5u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ off with its gate at vdd, 0.25 v above both ends
-xmdum sink STOPB VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, its off leak lands on the sink node
+xmdum sink STOPB VTOP VDD sg13_lv_pmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, its off leak lands on the sink node
 
 * reset onto vtop
 * the rail kicks vc above vtop at power-up, and only the clamp phase is long enough for the 20 na top branch to pull it back
 xmsw1 VC STARTB VTOP VDD sg13_lv_pmos w=0.3u l=0.15u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum length, its channel charge lands on c_d when start falls
 xmsw2 VC CLAMPB VTOP VDD sg13_lv_pmos w=0.3u l=0.15u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
+* local decoupling of the rail that c_d is tied to
+xdecap VDD VSS cap_cmim w=36u l=36u $ 2 pf, twice c_d
+
 * delay capacitor
-xcd VC VDD cap_cmim w=26.5u l=26.5u $ sets the 100 us delay, centred in the whole-macro bench
+xcd VC VDD cap_cmim w=26.95u l=26.95u $ sets the 100 us delay, centred in the whole-macro bench
 
 cwire_vc VC VSS 5f
 cwire_tap TAP VSS 5f
