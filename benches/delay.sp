@@ -1,8 +1,7 @@
 replica delay at X code 16
 
-* with the default method and reltol the time step stalled near the trip of the trigger at tt, seemingly at random;
-* the trapezoidal rule with reltol 1e-5 ran every case tried
-.option method=trap reltol=1e-5
+* with reltol 1e-4 and 1e-5 the time step stalled at the trip of the trigger in some runs, so the tolerance is tightened
+.option method=trap reltol=1e-6
 
 
 .param hys4=1 hys3=0 hys2=0 hys1=0 hys0=0
@@ -163,7 +162,7 @@ rusage time
 foreach supply 1.08 1.2 1.32
   alterparam vdd = $supply
   reset
-  tran 100n 380u
+  tran 100n 430u
   let ds = -1
   let half = $supply/2
   meas tran ds trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u

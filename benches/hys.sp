@@ -1,8 +1,7 @@
 replica delay at X code 16 against HYS codes 0 and 31
 
-* with the default method and reltol the time step stalled near the trip of the trigger at tt, seemingly at random;
-* the trapezoidal rule with reltol 1e-5 ran every case tried
-.option method=trap reltol=1e-5
+* with reltol 1e-4 and 1e-5 the time step stalled at the trip of the trigger in some runs, so the tolerance is tightened
+.option method=trap reltol=1e-6
 
 
 .param hys4=1 hys3=0 hys2=0 hys1=0 hys0=0
@@ -124,12 +123,12 @@ save v(startb) v(out) v(vdda)
 let d16 = -1
 let dh0 = -1
 let dh31 = -1
-tran 100n 380u
+tran 100n 430u
 let half = v(vdda)[0]/2
 meas tran d16 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
 alterparam hys4 = 0
 reset
-tran 100n 380u
+tran 100n 430u
 let half = v(vdda)[0]/2
 let dh0 = -1
 meas tran dh0 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
@@ -139,7 +138,7 @@ alterparam hys2 = 1
 alterparam hys1 = 1
 alterparam hys0 = 1
 reset
-tran 100n 380u
+tran 100n 430u
 let half = v(vdda)[0]/2
 let dh31 = -1
 meas tran dh31 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
