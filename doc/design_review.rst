@@ -19,9 +19,10 @@ No Failing case                                            Severity  Repair     
    a tap-side measurement hides the column                           column, and BOOST precharges the column
 3  Settling scales with 1/code, so code 1 cannot settle    serious   the count scales with the smallest code (finding 16)       the code-1 run at slow_cold, a later make
    in 300 us                                                                                                                    target (pending)
-4  Reset through the 10 nA top branch takes 47 to 105 us   serious   the sink stays on VC during reset and VC is switched onto  repeat_pct printed by the delay bench
-                                                                     VTOP, whose branch carries 20 nA; CLAMP also holds VC on
-                                                                     VTOP during the wake-up
+4  Reset through the 10 nA top branch takes 47 to 105 us   serious   VC is switched onto VTOP, whose branch carries 20 nA,      repeat_pct printed by the delay bench
+                                                                     the sink stays on VC during the reset and is parked on
+                                                                     VTOP once stopped, and CLAMP also holds VC on VTOP
+                                                                     during the wake-up
 5  The array pixels never received the swing               serious   VTOP and VBOT are ports, and the replica resets onto the   delay bench and wake bench
                                                                      exported VTOP and trips against the exported VBOT
 6  Passive and transistor extremes pair beyond the         serious   cap_cmim does not follow the transistor corner             crossings run before the corners close
@@ -46,8 +47,9 @@ No Failing case                                            Severity  Repair     
    delay never ends                                                  trip pair in cist
 13 NMOS diodes at nA sit near V_GS = 0 at fast_hot         serious   pixel device 0.15/20 um, every NMOS diode run at 130 nA/sq dnl at fast_hot, delay at fast_hot
 14 One pixel device in the replica gives 12% delay sigma   serious   replica column diode and sink are 4 x 4 arrays             a 30-seed replica delay row (later work)
-15 A hysteresis current that acts before the trip moves it serious   the HYS tap is steered onto the sense node only while OUT  hys_shift_pct printed by the delay bench
-                                                                     is high
+15 A hysteresis current that acts before the trip moves it serious   the HYS tap always runs into its own column string, and a  hys_shift, a row of the project's own
+                                                                     copy of it is taken from the trigger's reference only
+                                                                     while OUT is high
 16 READY rises at a fixed count while code 1 settles 16    serious   the count advances once every 2^k cycles, k from the       sequencer bench at every k (later work)
    times slower                                                      smallest nonzero code
 17 A final value taken at the end of the record passes a   serious   the final value comes from a static run or from a flat     wake and ramp, tests/test_measure.py
@@ -60,3 +62,11 @@ No Failing case                                            Severity  Repair     
 22 Bench faults: a delay bench that stops on a time step   moderate  repaired in the benches                                    every row measured at every corner in CI
    and a start bench with no ALIVE crossing
 == ======================================================= ========= ========================================================== ==========================================
+
+Cases of the second review of the plan
+--------------------------------------
+
+Four further cases were worked by hand against the plan. Each held, and each is one of the findings above:
+READY rising at a fixed count while code 1 settles (finding 16), a final value taken from the end of a short
+record (finding 17), one pixel device in the replica (finding 14), and a hysteresis current that can act
+before the trip (finding 15).

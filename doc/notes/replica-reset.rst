@@ -35,3 +35,17 @@ node had been parked at the rail, and its charge landed on C_D when START fell. 
 through the reset, where its 1 nA loads VTOP by a twentieth of the top branch. That ratio is fixed by the
 mirrors, so the centring of C_D absorbs it. Only the STOP switch steers the sink, once the delay has ended.
 Two delays from different start states then agreed within 0.6%.
+
+Early trip at fast_hot
+----------------------
+
+The delay bench at fast_hot gives 52.1 us against about 72 us expected from the corner's R_ref C_D and
+n_p U_T (``signoff sim signoff/silretinabias.toml delay --corner fast_hot``, schematic). A transient of the
+same deck shows the trigger's output rising while VC is still 16 mV above VBOT, then falling back, and VC
+discharging on, so the bench reads the first, early edge. The gain device of cist (0.15/4 um, gate on the
+sense node) leaks about a third of its 2.5 nA load at V_GS = 0 at fast_hot, so it pulls the gain node down
+once the sense node reaches about 40 mV. At that point the reference sink is still in triode and the
+sense current is only three quarters of the reference, which is where the trip falls. The latch unit then
+cannot hold the output, because the pair has not yet crossed. The cure is a gain stage whose threshold on
+the sense node sits at four or more U_T at every corner (a larger load on a narrow, longer device), with C_D
+centred again at tt. It is not yet made, and delay_spread at fast_hot stays open.

@@ -30,25 +30,47 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
-Every figure below is from the schematic (transistor level, no layout extracted), made by
-`signoff run signoff/silretinabias.toml` in CI. Figures not yet measured are marked so; unmet rows are
-listed with their reasons in `signoff/pending`, which CI prints.
+RESULTS_TABLE
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| main_typical | wake.delay_us | 99 to 101 us | not yet measured | | |
+## Design
+
+The reference is a PMOS-pair beta multiplier in weak inversion whose R_ref is rhigh and rsil in series with
+a 45% rsil share, so that V_R/U_T stays within 1% of its typical value at the corners. Its PMOS unit
+(1.25/4 um with a 1.25/1 um cascode) carries 625 pA at tt and is copied by every mirror. Each 5-bit DAC
+steers 31 units to its output or to ground, the distribution halves the DAC output onto nine lines, and each
+receiver mirrors its line down 5:1 into a tap. The replica pixel resets its capacitor onto VTOP, discharges
+it with the X replica tap through a 4 x 4 array of pixel devices, and the trigger compares it with VBOT, so
+the delay is C_D n_p U_T ln 16 / I_X. Cell ports are listed in doc/cells.rst, and the review of the plan is
+kept in doc/design_review.rst. Design failures and their fixes are in doc/notes/.
+
+The whole-macro benches (wake, pd, iq) run the sequencer as its synthesised gate netlist in Icarus through
+XSPICE d_cosim, because at transistor level the 1 MHz clock costs about 22 s of CPU for each simulated
+microsecond of the whole macro (doc/notes/sequencer-cpu-time.rst). A whole-macro run with the
+transistor-level sequencer stays open in signoff/pending.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | analog and logic supplies, 1.08 to 1.32 V |
+| PD | in, VDDD | power-down, active high |
+| CLK | in, VDDD | 1 MHz |
+| CODE_X, CODE_Y, CODE_PW, CODE_HYS [4:0] | in, VDDD | channel codes, static, set before PD falls |
+| START | in, VDDD | replica reset while high, at least 10 us; the delay runs from its falling edge |
+| READY | out, VDDD | biases valid |
+| DLY_OUT | out, VDDD | replica trigger output, rises when the delay ends |
+| TAP_X, TAP_Y, TAP_PW, TAP_HYS [7:0] | out, analog | tap currents sourced into each column's diode |
+| VTOP, VBOT | out, analog | the swing, for the array's own delay cells |
 
 ## Tools
 
-The project needs ngspice, Yosys (with read_slang), Python 3 with numpy and pytest, the IHP SG13G2 PDK under
-`PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
+The project needs ngspice with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Yosys (with
+read_slang), Python 3 with numpy and pytest, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
 ## Use
 
 ```
-make main    # builds the sequencer netlist and runs the whole-macro wake bench at tt
+make main    # builds the sequencer netlists and runs the whole-macro wake bench at tt
 make test    # the project's own measurement tests
 ```
 
