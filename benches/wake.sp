@@ -5,8 +5,8 @@ whole macro from power-down through READY to a replica delay
 .include $ROOT/build/rtl/seq_cosim.sp
 .include $ROOT/cells/silretinabias.sp
 
-* with reltol 1e-4 the time step stalled where the clamp released every column at once, so the tolerance is tightened
-.option method=gear reltol=1e-5
+* with reltol 1e-4 and 1e-5 the time step stalled in the wake-up, so the tolerance is tightened
+.option method=trap reltol=1e-6
 
 * supplies and inputs through 1 kohm with 5 ns edges and 100 fF of wire
 vdda vdda 0 {vdd}
