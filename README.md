@@ -30,7 +30,39 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (transistor level, no layout extracted), from `signoff sim` runs of each
+bench at the named corner on this revision, the same decks that `signoff run` uses in CI. Unmet rows stand in
+`signoff/pending` with their reasons, which CI prints.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| delay_spread | delay.delay_us | 65.65 to 133.65 us | 100.4 | 131.1, run stalls later | 52.1 **unmet** |
+| delay_supply | delay.supply_shift_pct | at most 5 % | 0.69 | not measured, run stalls | 4.64 |
+| dnl | dnl.worst_lsb | at most 0.5 LSB | 2.67 **unmet** | 4774 **unmet** (starved dc state) | 0.17 |
+| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 2.32 over the 22 seeds that finished in this session | not judged here | not judged here |
+| settle_wake | wake.settle_us | at most 300 us | not measured (bench too slow) | not measured | not measured |
+| ready_wake | wake.ready_margin_us | at least 0 us | not measured (bench too slow) | not measured | not measured |
+| main_typical | wake.delay_us | 99 to 101 us | not measured (bench too slow); replica alone 100.4 | not judged here | not judged here |
+| main_corners | wake.delay_us | 65.65 to 133.65 us | not measured | not measured | not measured |
+| settle_ramp | ramp.settle_us | at most 300 us | bench not built | bench not built | bench not built |
+| ready_ramp | ramp.ready_margin_us | at least 0 us | bench not built | bench not built | bench not built |
+| pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 5.51 |
+| pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 5.51 **unmet** |
+| quiescent | iq.vdda_ua | at most 0.5 uA | not measured (run stalls) | not judged here | not judged here |
+| stability | stab.pm_deg | at least 45 deg | 180 (loop gain 0.59) | 180 (0.59) | 180 (0.59) |
+| startup_wake | start.wake_pct | 95 to 105 % | 102.3 | 102.9 | 100.7 |
+| startup_ramp | start.ramp_pct | 95 to 105 % | 100.0 | 98.2 | 100.0 |
+| model_delay | model.delay_error_pct | at most 5 % | model not built | model not built | model not built |
+| jitter_stretch | model.jitter_pct | at most 0.5 % (stretch) | model not built | model not built | model not built |
+| logic_bench, logic_reset | seq.failures, seq.reset_unknowns | 0 | bench not built | | |
+| flow_setup, flow_hold, flow_route | flow.* | 0 ns slack, 0 violations | flow not built | | |
+| hys_shift (project row) | hys.hys_shift_pct | at most 1 % | 1.87 **unmet** | 1.03 **unmet** | 2.58 **unmet** |
+| core_wake (drawn core) | core.wake_pct | 95 to 105 % | core not drawn | | |
+
+Other figures printed by the benches: the reference unit is 620, 467 and 861 pA at tt, slow_cold and
+fast_hot, V_R/U_T is 0.6913 at tt and within 0.64% of it at the other corners, and the reference with its
+start-up draws 101 nA at tt. The replica's two back-to-back delays agree within 0.26% at tt.
+
 
 ## Design
 
