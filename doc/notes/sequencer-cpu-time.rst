@@ -51,3 +51,11 @@ the same Yosys output that ``rtl/spice_netlist.py`` turns into SPICE, compiled b
 models and joined to the analog netlist through XSPICE bridges and d_cosim (``build/rtl/seq_cosim.sp``). The
 bridges drive each output through 5 kohm, the drive of a size-1 cell. The transistor-level netlist stays in
 ``benches/seqtran.sp``, and a whole-macro run with it remains open in ``signoff/pending``.
+
+With the gate-level sequencer the whole macro is still slow. The iq bench (gear, reltol 1e-5) took about
+12 minutes of wall time, shared with other runs, to reach 26 us at tt before it stalled on a time step, and a
+wake run at tt (trapezoidal rule, reltol 1e-6) had not finished its 440 us after 28 minutes. The wake and iq
+benches are therefore held to 20 minutes a run, so that CI ends within its budget, and their rows stay open.
+The cost was not traced further. The clock edges reach the analog netlist only through the bridge inputs,
+so the suspects are the 32 column loads and the reference's start-up at the tolerances that the time-step
+stalls forced.
