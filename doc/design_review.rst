@@ -27,7 +27,9 @@ No Failing case                                            Severity  Repair     
                                                                      exported VTOP and trips against the exported VBOT
 6  Passive and transistor extremes pair beyond the         serious   cap_cmim does not follow the transistor corner             crossings run before the corners close
    locked corners                                                                                                               (later work)
-7  The ramp bench may take 13 to 49 minutes a corner       serious   the counter clock is gated, CI prints every bench's time   CI output, doc/notes/sequencer-cpu-time.rst
+7  The ramp bench may take 13 to 49 minutes a corner       serious   measured far worse: the whole macro runs the gate-level    CI output, doc/notes/sequencer-cpu-time.rst;
+                                                                     sequencer through d_cosim, and the ramp bench is not      ramp rows open in signoff/pending
+                                                                     built
 8  The delay carries n, so a design sized without it is    moderate  C_D is centred by simulation of the whole chain            main_typical
    20 to 30% long
 9  Always-on DAC units were under-counted                  moderate  the unit is 625 pA                                         quiescent
@@ -59,8 +61,9 @@ No Failing case                                            Severity  Repair     
                                                                      relaxation
 20 Boost units load the rx gate                            moderate  boost units of a quarter of the unit area                  settle_wake at slow_cold
 21 A probe source inside ref                               moderate  the loop comes out on the ports LA and LB                  stability
-22 Bench faults: a delay bench that stops on a time step   moderate  repaired in the benches                                    every row measured at every corner in CI
-   and a start bench with no ALIVE crossing
+22 Bench faults: a delay bench that stops on a time step   moderate  the start bench now measures both rows at fast_hot; the    start rows at every corner; the delay
+   and a start bench with no ALIVE crossing                          time step still stalls in the delay bench's slow_cold      row at slow_cold stays open in
+                                                                     supply sweep and in the whole-macro benches                signoff/pending
 == ======================================================= ========= ========================================================== ==========================================
 
 Cases of the second review of the plan
