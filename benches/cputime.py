@@ -26,7 +26,7 @@ def main(argv):
     rows = bench_times(root)
     print(f"{'configuration':<16} {'bench':<10} {'run':<24} seconds")
     for config, bench, run, seconds in rows:
-        text = f"{seconds:.1f}" if seconds is not None else "not recorded (the run did not finish)"
+        text = f"{seconds:.1f}" if seconds is not None else "not recorded (the deck prints no rusage time, or the run did not finish)"
         print(f"{config:<16} {bench:<10} {run:<24} {text}")
     total = sum(seconds for *_, seconds in rows if seconds is not None)
     print(f"total simulator time {total:.0f} s over {len(rows)} runs")
