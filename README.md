@@ -39,7 +39,7 @@ bench at the named corner on this revision, the same decks that `signoff run` us
 | delay_spread | delay.delay_us | 65.65 to 133.65 us | 100.4 | 131.1, run stalls later | 52.1 **unmet** |
 | delay_supply | delay.supply_shift_pct | at most 5 % | 0.69 | not measured, run stalls | 4.64 |
 | dnl | dnl.worst_lsb | at most 0.5 LSB | 2.67 **unmet** | 4774 **unmet** (starved dc state) | 0.17 |
-| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 2.32 over the 22 seeds that finished in this session | not judged here | not judged here |
+| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | **not measured**: seeds 3 and 7 find no operating point; the others give 2.3 to 2.6 | not judged here | not judged here |
 | settle_wake | wake.settle_us | at most 300 us | not measured (bench too slow) | not measured | not measured |
 | ready_wake | wake.ready_margin_us | at least 0 us | not measured (bench too slow) | not measured | not measured |
 | main_typical | wake.delay_us | 99 to 101 us | not measured (bench too slow); replica alone 100.4 | not judged here | not judged here |
