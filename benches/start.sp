@@ -19,6 +19,15 @@ xheader_r vdda_r vsw_r pd_r header
 xref_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r la_r ref
 xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r alive_r startup
 
+* settled: pd low and vdda on throughout, the core set conducting by .ic
+vdda_s vdda_s 0 {vdd}
+rpd_s 0 pd_s 1k
+vpdb_s pdb_s_src 0 {vdd}
+rpdb_s pdb_s_src pdb_s 1k
+xheader_s vdda_s vsw_s pd_s header
+xref_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s la_s ref
+xstartup_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s alive_s startup
+
 * a unit copy into 800 megohm (0.5 v at tt), and the gates of 150 units on pb and pc
 * the load goes to ground rather than to a fixed 0.5 v, which would forward-bias the drain into a rail that is still low.
 .subckt probe vdd pb pc
@@ -33,6 +42,7 @@ cwire_pc pc 0 50f
 .ends probe
 xprobe_w vsw_w pb_w pc_w probe
 xprobe_r vsw_r pb_r pc_r probe
+xprobe_s vsw_s pb_s pc_s probe
 
 * header drop at the macro's 0.5 ua, and its leakage with pd high into a grounded rail
 vdda_h vdda_h 0 {vdd}
@@ -47,36 +57,32 @@ vleak vsw_l 0 0
 but ut 0 v=8.617333e-5*(temper+273.15)
 rut ut 0 1meg
 
-.ic v(pb_w)={vdd} v(pc_w)={vdd} v(la_w)=0 v(pb_r)=0 v(pc_r)=0 v(la_r)=0
+.ic v(pb_w)={vdd} v(pc_w)={vdd} v(la_w)=0 v(pb_r)=0 v(pc_r)=0 v(la_r)=0 v(pb_s)={vdd-0.25} v(pc_s)={vdd-0.5} v(la_s)=0.2
 
 .control
 set num_threads=1
-save vdda_r alive_w alive_r vsw_w vdda_w#branch xref_w.rtop vsw_r xref_r.rtop ut vsw_d vdda_w vdda_h v.xprobe_w.vfeed#branch v.xprobe_r.vfeed#branch vleak#branch
+save vdda_r alive_w alive_r vsw_w vdda_w#branch xref_w.rtop vsw_r xref_r.rtop ut vsw_d vdda_w vdda_h v.xprobe_w.vfeed#branch v.xprobe_r.vfeed#branch v.xprobe_s.vfeed#branch vleak#branch
 tran 100n 1.6m
 
-* unit current, 100 us after pd falls and after the ramp, against a flat record end
+* unit current, 100 us after pd falls and after the ramp, against the settled copy's flat record end
+* the final value is taken from the settled copy, so a core that never leaves its zero-current state still prints a share, near zero.
 let iw = v.xprobe_w.vfeed#branch
 let ir = v.xprobe_r.vfeed#branch
+let isettled = v.xprobe_s.vfeed#branch
 meas tran iw_wake find iw at=110u
-meas tran iw_late find iw at=1.5m
 meas tran iw_end find iw at=1.6m
 meas tran ir_ramp find ir at=1.1m
-meas tran ir_late find ir at=1.5m
-meas tran ir_end find ir at=1.6m
-let flat_w = abs(iw_late/iw_end - 1)
-let flat_r = abs(ir_late/ir_end - 1)
-if iw_end > 1e-11
-  if flat_w < 0.002
-    let wake_pct = 100*iw_wake/iw_end
+meas tran is_late find isettled at=1.5m
+meas tran is_end find isettled at=1.6m
+let flat_s = abs(is_late/is_end - 1)
+if is_end > 1e-11
+  if flat_s < 0.002
+    let wake_pct = 100*iw_wake/is_end
     echo "wake_pct = $&wake_pct"
-    let unit_pa = iw_end*1e12
-    echo "unit_pa = $&unit_pa"
-  end
-end
-if ir_end > 1e-11
-  if flat_r < 0.002
-    let ramp_pct = 100*ir_ramp/ir_end
+    let ramp_pct = 100*ir_ramp/is_end
     echo "ramp_pct = $&ramp_pct"
+    let unit_pa = is_end*1e12
+    echo "unit_pa = $&unit_pa"
   end
 end
 
@@ -102,24 +108,31 @@ end
 * on the ramp the first rise is taken once vdda is above 0.3 v, because the gate follows the rail below its thresholds.
 let vr_r = v(vsw_r) - v(xref_r.rtop)
 meas tran vr_r_end find vr_r at=1.6m
+* each crossing is measured only if alive does rise, because a failed measure would void the run and with it wake_pct.
 let alive_w_frac = v(alive_w)/v(vdda_w) - 0.5
-meas tran t_alive_w when alive_w_frac=0 rise=1 from=10u
-if t_alive_w > 10u
-  let alive_us = (t_alive_w - 10u)*1e6
-  echo "alive_us = $&alive_us"
-  meas tran vr_alive_w find vr at=t_alive_w
-  let alive_wake_pct = 100*vr_alive_w/vr_end
-  echo "alive_wake_pct = $&alive_wake_pct"
+let alive_w_top = vecmax(alive_w_frac)
+if alive_w_top > 0
+  meas tran t_alive_w when alive_w_frac=0 rise=1 from=10u
+  if t_alive_w > 10u
+    let alive_us = (t_alive_w - 10u)*1e6
+    echo "alive_us = $&alive_us"
+    meas tran vr_alive_w find vr at=t_alive_w
+    let alive_wake_pct = 100*vr_alive_w/vr_end
+    echo "alive_wake_pct = $&alive_wake_pct"
+  end
 end
 let alive_r_frac = v(alive_r) - 0.5*v(vdda_r) - (v(vdda_r) lt 0.3)
-meas tran t_alive_r when alive_r_frac=0 rise=1
-if t_alive_r > 0
-  meas tran supply_alive find v(vdda_r) at=t_alive_r
-  let alive_ramp_v = supply_alive
-  echo "alive_ramp_v = $&alive_ramp_v"
-  meas tran vr_alive_r find vr_r at=t_alive_r
-  let alive_ramp_pct = 100*vr_alive_r/vr_r_end
-  echo "alive_ramp_pct = $&alive_ramp_pct"
+let alive_r_top = vecmax(alive_r_frac)
+if alive_r_top > 0
+  meas tran t_alive_r when alive_r_frac=0 rise=1
+  if t_alive_r > 0
+    meas tran supply_alive find v(vdda_r) at=t_alive_r
+    let alive_ramp_v = supply_alive
+    echo "alive_ramp_v = $&alive_ramp_v"
+    meas tran vr_alive_r find vr_r at=t_alive_r
+    let alive_ramp_pct = 100*vr_alive_r/vr_r_end
+    echo "alive_ramp_pct = $&alive_ramp_pct"
+  end
 end
 
 * header
