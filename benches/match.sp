@@ -8,41 +8,52 @@ rpd pd_src pd 1k
 vpdb pdb_src 0 {vdd}
 rpdb pdb_src pdb 1k
 
-* taps released, boost off
+* taps released
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
 rclamp low_src clamp 1k
 rclampb high_src clampb 1k
-rboost low_src boost 1k
-rboostb high_src boostb 1k
 
-* code bits from the swept code, half a step off so that floor() never sits on an integer
-vcode code 0 1
-eb0 b0_src 0 vol='{vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))'
-ebb0 bb0_src 0 vol='{vdd} - v(b0_src)'
-eb1 b1_src 0 vol='{vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))'
-ebb1 bb1_src 0 vol='{vdd} - v(b1_src)'
-eb2 b2_src 0 vol='{vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))'
-ebb2 bb2_src 0 vol='{vdd} - v(b2_src)'
-eb3 b3_src 0 vol='{vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))'
-ebb3 bb3_src 0 vol='{vdd} - v(b3_src)'
-eb4 b4_src 0 vol='{vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))'
-ebb4 bb4_src 0 vol='{vdd} - v(b4_src)'
-rb0 b0_src b0 1k
-rbb0 bb0_src bb0 1k
-rb1 b1_src b1 1k
-rbb1 bb1_src bb1 1k
-rb2 b2_src b2 1k
-rbb2 bb2_src bb2 1k
-rb3 b3_src b3 1k
-rbb3 bb3_src bb3 1k
-rb4 b4_src b4 1k
-rbb4 bb4_src bb4 1k
+* boost, on at the start of the sweep and released at its end
+* The operating point is found with boost on, because with the boost units idle it fails or
+* settles in the zero-current state of the reference for some seeds. The sweep then walks boost
+* off in small steps, each starting from the one before.
+vrelease release 0 1
+eboost boost_src 0 vol='{vdd}*v(release)'
+eboostb boostb_src 0 vol='{vdd}*(1 - v(release))'
+rboost boost_src boost 1k
+rboostb boostb_src boostb 1k
+
+* code 1
+rb0 high_src b0 1k
+rbb0 low_src bb0 1k
+rb1 low_src b1 1k
+rbb1 high_src bb1 1k
+rb2 low_src b2 1k
+rbb2 high_src bb2 1k
+rb3 low_src b3 1k
+rbb3 high_src bb3 1k
+rb4 low_src b4 1k
+rbb4 high_src bb4 1k
 
 * reference
 xheader vdda vdd pd header
 xref vdd 0 pd pdb pb pc la la ref
 xstartup vdd 0 pd pdb pb pc la alive startup
+
+* unit copy of the reference
+xunit_m unit_s pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xunit_c unit_d pc unit_s vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+vunit unit_d 0 0
+
+* expected unit current, u_t ln 2 across a copy of r_ref, whose leg carries 104 units
+xlaw_high vdda law_mid 0 rhigh w=1u l=102u
+xlaw_sil law_mid law_top 0 rsil w=0.5u l=9200u
+blaw vdda law_top v=0.693147*8.617333e-5*(temper+273.15)
+
+* conducting state of the reference, from a transient at tt
+.nodeset v(pb)={vdd-0.21} v(pc)={vdd-0.42} v(xref.d2)={vdd-0.23} v(xref.rtop)={vdd-0.018} v(xref.rmid)={vdd-0.01}
+.nodeset v(xref.nc)=0.53 v(la)=0.21 v(xref.na)=0.21
 
 * x channel, the replica line ends on the supply
 xdac vdd 0 pb pc b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 pd out dac5
@@ -88,21 +99,32 @@ xpix drain top 0 0 sg13_lv_nmos w=0.15u l=20u m=127 as=0.045p ad=0.045p ps=0.9u 
 cwire_column top 0 0.3p
 .ends column
 
-* A 62.5 pA tap takes milliseconds to settle in a transient, so code 1 is the last point of
-* a dc sweep that walks down from 31, each point starting from the one before. It counts
-* only while the unit mirror conducts, which the zero-current state of the reference would not.
+* A 62.5 pA tap takes milliseconds to settle in a transient, so code 1 is a dc sweep. It counts
+* only while a unit copy of the reference is within 20% of the law, which the zero-current state
+* of the reference would not meet.
 .control
 set num_threads=1
-dc vcode 31 1 -5
+dc vrelease 1 0 -0.03125
+let last = length(v(release)) - 1
 let headroom = vecmin(v(vdd) - pb)
-let last = length(v(code)) - 1
+
+* unit current against the law at every point
+let law = -blaw#branch[0]/104
+let unit_low = vecmin(vunit#branch)/law
+let unit_high = vecmax(vunit#branch)/law
+let unit_pa = vunit#branch[last]*1e12
+let law_pa = law*1e12
+echo "unit_pa = $&unit_pa"
+echo "unit_law_pa = $&law_pa"
+echo "unit current over the sweep against the law: $&unit_low to $&unit_high"
+
 let first_tap = v.xcolumn0.vtap#branch[last]
 let last_tap = v.xcolumn7.vtap#branch[last]
 let mean = (first_tap + last_tap)/2
 let first_pa = first_tap*1e12
 let last_pa = last_tap*1e12
 echo "taps 0 and 7 at code 1 (pA): $&first_pa $&last_pa"
-if headroom > 0.05 and mean > 0
+if unit_low > 0.8 and unit_high < 1.2 and headroom > 0.05 and mean > 0
   let tap_dev_pct = 100*(first_tap - last_tap)/(sqrt(2)*mean)
   echo "tap_dev_pct = $&tap_dev_pct"
 end
