@@ -8,25 +8,33 @@ rpd pd_src pd 1k
 vpdb pdb_src 0 {vdd}
 rpdb pdb_src pdb 1k
 
-* taps released, boost off
+* taps released
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
 rclamp low_src clamp 1k
 rclampb high_src clampb 1k
-rboost low_src boost 1k
-rboostb high_src boostb 1k
+rboost boost_src boost 1k
+rboostb boostb_src boostb 1k
 
-* code bits from the swept code, half a step off so that floor() never sits on an integer
-vcode code 0 31
-eb0 b0_src 0 vol='{vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))'
+* sweep variable, boost released from 32 to 31, then the codes
+* The operating point is found with boost on, because the idle boost units make it fail for
+* some seeds. Between two codes the bits move in a straight line to the next code, since Newton
+* fails on a whole code step and gmin stepping can then land in the zero-current state of the
+* reference. Only whole codes are kept.
+vcode code 0 32
+eboost boost_src 0 vol='{vdd}*min(max(v(code) - 31, 0), 1)'
+eboostb boostb_src 0 vol='{vdd} - v(boost_src)'
+.func digit(n, w) = floor(n/w + 0.01) - 2*floor(n/(2*w) + 0.01)
+.func bit(c, w) = (1 - c + floor(c))*digit(floor(c), w) + (c - floor(c))*digit(floor(c) + 1, w)
+eb0 b0_src 0 vol='{vdd}*bit(min(v(code), 31), 1)'
 ebb0 bb0_src 0 vol='{vdd} - v(b0_src)'
-eb1 b1_src 0 vol='{vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))'
+eb1 b1_src 0 vol='{vdd}*bit(min(v(code), 31), 2)'
 ebb1 bb1_src 0 vol='{vdd} - v(b1_src)'
-eb2 b2_src 0 vol='{vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))'
+eb2 b2_src 0 vol='{vdd}*bit(min(v(code), 31), 4)'
 ebb2 bb2_src 0 vol='{vdd} - v(b2_src)'
-eb3 b3_src 0 vol='{vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))'
+eb3 b3_src 0 vol='{vdd}*bit(min(v(code), 31), 8)'
 ebb3 bb3_src 0 vol='{vdd} - v(b3_src)'
-eb4 b4_src 0 vol='{vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))'
+eb4 b4_src 0 vol='{vdd}*bit(min(v(code), 31), 16)'
 ebb4 bb4_src 0 vol='{vdd} - v(b4_src)'
 rb0_x b0_src b0_x 1k
 rb1_x b1_src b1_x 1k
@@ -73,6 +81,20 @@ rbb4_h bb4_src bb4_h 1k
 xheader vdda vdd pd header
 xref vdd 0 pd pdb pb pc la la ref
 xstartup vdd 0 pd pdb pb pc la alive startup
+
+* unit copy of the reference
+xunit_m unit_s pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xunit_c unit_d pc unit_s vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+vunit unit_d 0 0
+
+* expected unit current, u_t ln 2 across a copy of r_ref, whose leg carries 104 units
+xlaw_high vdda law_mid 0 rhigh w=1u l=102u
+xlaw_sil law_mid law_top 0 rsil w=0.5u l=9200u
+blaw vdda law_top v=0.693147*8.617333e-5*(temper+273.15)
+
+* conducting state of the reference, from a transient at tt
+.nodeset v(pb)={vdd-0.21} v(pc)={vdd-0.42} v(xref.d2)={vdd-0.23} v(xref.rtop)={vdd-0.018} v(xref.rmid)={vdd-0.01}
+.nodeset v(xref.nc)=0.53 v(la)=0.21 v(xref.na)=0.21
 
 * lines other than line 0 end on the supply, since open cascode drains leave the dc sweep singular
 
@@ -125,23 +147,33 @@ cwire_column top 0 0.3p
 .ends column
 
 * The column node of a 62.5 pA tap takes milliseconds to settle in a transient, and the
-* tap current seen through it lags by up to 5%, so the codes are a dc sweep. It runs down
-* from 31, each point starting from the one before, and counts only while the unit mirror
-* conducts, which the zero-current state of the reference would not.
+* tap current seen through it lags by up to 5%, so the codes are a dc sweep. It counts only
+* while a unit copy of the reference is within 20% of the law at every point, which the
+* zero-current state of the reference would not meet.
 .control
 set num_threads=1
-dc vcode 31 0 -1
+dc vcode 32 0 -0.03125
 let supply = v(vdda)[0]
 let headroom = vecmin(v(vdd) - pb)
 let alive_min = vecmin(v(alive))
 echo "lowest ALIVE over the sweep (V): $&alive_min"
+
+* unit current against the law at every code
+let law = -blaw#branch[0]/104
+let unit_low = vecmin(vunit#branch)/law
+let unit_high = vecmax(vunit#branch)/law
+let unit_pa = vunit#branch[512]*1e12
+let law_pa = law*1e12
+echo "unit_pa = $&unit_pa"
+echo "unit_law_pa = $&law_pa"
+echo "unit current over the sweep against the law: $&unit_low to $&unit_high"
 let current = vector(128)*0
 let code = 0
 while code < 32
-  let current[0+code] = v.xcolumn_x.vtap#branch[31-code]
-  let current[32+code] = v.xcolumn_y.vtap#branch[31-code]
-  let current[64+code] = v.xcolumn_w.vtap#branch[31-code]
-  let current[96+code] = v.xcolumn_h.vtap#branch[31-code]
+  let current[0+code] = v.xcolumn_x.vtap#branch[32*(32-code)]
+  let current[32+code] = v.xcolumn_y.vtap#branch[32*(32-code)]
+  let current[64+code] = v.xcolumn_w.vtap#branch[32*(32-code)]
+  let current[96+code] = v.xcolumn_h.vtap#branch[32*(32-code)]
   let code = code + 1
 end
 
@@ -175,7 +207,7 @@ let tap16 = current[16]*1e9
 let tap31 = current[31]*1e9
 echo "tap_x_code16_na = $&tap16"
 echo "tap_x_code31_na = $&tap31"
-if headroom > 0.05 and missing = 0
+if unit_low > 0.8 and unit_high < 1.2 and headroom > 0.05 and missing = 0
   echo "worst_lsb = $&worst"
 end
 .endc
