@@ -61,11 +61,24 @@ The other 26 seeds lie between -6.5% and +5.8%. Over the 29 seeds with a value
 the sample sigma is 3.85% against the specification's 4%. The row has no figure
 because seed 23 printed none.
 
-The dnl testbench was run at slow_cold outside signoff on the same deck and
-models (about 600 s). gmin stepping and the transient fallback still failed on
-some code steps there, the unit copy fell to 0.45 of the law at those points,
-and no worst_lsb was printed. The taps read 50.7 pA at code 1, 0.774 nA at
-code 16 and 1.485 nA at code 31 where the reference conducted.
+The dnl testbench was run with ``signoff sim signoff/silretinabias.toml dnl
+--corner C`` at tt and fast_hot, and at slow_cold outside signoff on the same
+deck and models.
+
+========== ========= =========== ======= ======== ============================
+Corner     worst_lsb unit_pa     law, pA code 0   Operating point
+                                         tap, pA
+========== ========= =========== ======= ======== ============================
+tt         0.0381    629.3       627.3   -2.9     one gmin stepping
+slow_cold  none      475.7       475.3   126.0    fallbacks failed on some code
+                                                  steps, unit copy down to 0.45
+                                                  of the law
+fast_hot   0.1686    882.9       882.7   -33.3    one gmin stepping
+========== ========= =========== ======= ======== ============================
+
+At slow_cold the taps read 50.7 pA at code 1, 0.774 nA at code 16 and
+1.485 nA at code 31 where the reference conducted. The slow_cold run took
+about 600 s.
 
 Open points
 -----------
