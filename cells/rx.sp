@@ -22,54 +22,14 @@ xtap TAP CLAMP x VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 
 xdump VSS CLAMPB x VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow, its gate sits at vdd while the tap runs and tunnels into x
 
 * boost units, a quarter of the unit area at its w/l
-xbu0 sb0 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 3 um2, w/l 0.03 as xo
-xbc0 xb PC sb0 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ w/l 2 as xco
-xbu1 sb1 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc1 xb PC sb1 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu2 sb2 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc2 xb PC sb2 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu3 sb3 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc3 xb PC sb3 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu4 sb4 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc4 xb PC sb4 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu5 sb5 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc5 xb PC sb5 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu6 sb6 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc6 xb PC sb6 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu7 sb7 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc7 xb PC sb7 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu8 sb8 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc8 xb PC sb8 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu9 sb9 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc9 xb PC sb9 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu10 sb10 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc10 xb PC sb10 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu11 sb11 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc11 xb PC sb11 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu12 sb12 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc12 xb PC sb12 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu13 sb13 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc13 xb PC sb13 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
-xbu14 sb14 LINE VDD VDD sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ boost unit
-xbc14 xb PC sb14 VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode
+* the boost current needs no ratio accuracy, and the copies act only through their sum, so each
+* group is one kit device with m=15, whose mismatch is drawn as for one device of 15 times the area
+xbu sb LINE VDD VDD sg13_lv_pmos w=0.3u l=10u m=15 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 3 um2 each, w/l 0.03 as xo
+xbc xb PC sb VDD sg13_lv_pmos w=1u l=0.5u m=15 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ w/l 2 as xco
 xbs x BOOSTB xb VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow for the same reason as xdump
 
 * pixel copies beside the column diode
-xbp0 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp1 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp2 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp3 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp4 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp5 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp6 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp7 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp8 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp9 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp10 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp11 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp12 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp13 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
-xbp14 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u m=15 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ 15 pixel devices
 
 * copy switch
 * The off leak of the stack is about i0 * w/l, while its gate tunnels into the column during
