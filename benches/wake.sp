@@ -1,12 +1,11 @@
 whole macro from power-down through READY to a replica delay
 
-* the sequencer runs as its synthesised gate netlist in Icarus, made by make rtl, and the top level joins the listed cells.
-* at transistor level the 1 MHz clock costs about 20 s of cpu a simulated microsecond of the whole macro, see doc/notes/sequencer-cpu-time.rst
+* the sequencer runs as its synthesised gate netlist in Icarus (make rtl), see doc/notes/sequencer-cpu-time.rst
 .include $ROOT/build/rtl/seq_cosim.sp
 .include $ROOT/cells/silretinabias.sp
 
-* with reltol 1e-4 and 1e-5 the time step stalled in the wake-up, so the tolerance is tightened
-.option method=trap reltol=1e-6
+* KLU, and the default truncation tolerance that XSPICE would lower to 1 for the bridges
+.option klu
 
 * supplies and inputs through 1 kohm with 5 ns edges and 100 fF of wire
 vdda vdda 0 {vdd}
@@ -20,90 +19,14 @@ cwire_clk clk 0 100f
 vstart start_src 0 pwl(0 0 310u 0 310.005u {vddd} 320u {vddd} 320.005u 0)
 rstart start_src start 1k
 cwire_start start 0 100f
-vhigh high 0 {vddd}
 
-* code 16 on every channel
-rcode_x0 0 code_x0 1k
-rcode_x1 0 code_x1 1k
-rcode_x2 0 code_x2 1k
-rcode_x3 0 code_x3 1k
-rcode_x4 high code_x4 1k
-rcode_y0 0 code_y0 1k
-rcode_y1 0 code_y1 1k
-rcode_y2 0 code_y2 1k
-rcode_y3 0 code_y3 1k
-rcode_y4 high code_y4 1k
-rcode_pw0 0 code_pw0 1k
-rcode_pw1 0 code_pw1 1k
-rcode_pw2 0 code_pw2 1k
-rcode_pw3 0 code_pw3 1k
-rcode_pw4 high code_pw4 1k
-rcode_hys0 0 code_hys0 1k
-rcode_hys1 0 code_hys1 1k
-rcode_hys2 0 code_hys2 1k
-rcode_hys3 0 code_hys3 1k
-rcode_hys4 high code_hys4 1k
-
-* the macro
-xdut vdda vddd 0 pd clk code_x0 code_x1 code_x2 code_x3 code_x4 code_y0 code_y1
-+ code_y2 code_y3 code_y4 code_pw0 code_pw1 code_pw2 code_pw3 code_pw4 code_hys0 code_hys1 code_hys2 code_hys3
-+ code_hys4 start ready dly_out x0 x1 x2 x3 x4 x5 x6 x7
-+ y0 y1 y2 y3 y4 y5 y6 y7 p0 p1 p2 p3
-+ p4 p5 p6 p7 h0 h1 h2 h3 h4 h5 h6 h7
-+ vtop vbot silretinabias
-cwire_vtop vtop 0 200f
-cwire_vbot vbot 0 200f
-
-* column load: the 4 x 4 diode, 127 pixel devices and wire
-* no mismatch is drawn here, so each string of four carries the four parallel strings as m=4
-.subckt column tap pix vss
-xd1 tap tap d2 vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd2 d2 tap d3 vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd3 d3 tap d4 vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xd4 d4 tap vss vss sg13_lv_nmos w=0.15u l=20u m=4 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-vmeter pix drain 0
-xpixels drain tap vss vss sg13_lv_nmos w=0.15u l=20u m=127 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-cwire_column tap vss 0.3p
-.ends column
-
-vpix pix 0 {vdd/2}
-xcol_x0 x0 pix 0 column
-xcol_x1 x1 pix 0 column
-xcol_x2 x2 pix 0 column
-xcol_x3 x3 pix 0 column
-xcol_x4 x4 pix 0 column
-xcol_x5 x5 pix 0 column
-xcol_x6 x6 pix 0 column
-xcol_x7 x7 pix 0 column
-xcol_y0 y0 pix 0 column
-xcol_y1 y1 pix 0 column
-xcol_y2 y2 pix 0 column
-xcol_y3 y3 pix 0 column
-xcol_y4 y4 pix 0 column
-xcol_y5 y5 pix 0 column
-xcol_y6 y6 pix 0 column
-xcol_y7 y7 pix 0 column
-xcol_p0 p0 pix 0 column
-xcol_p1 p1 pix 0 column
-xcol_p2 p2 pix 0 column
-xcol_p3 p3 pix 0 column
-xcol_p4 p4 pix 0 column
-xcol_p5 p5 pix 0 column
-xcol_p6 p6 pix 0 column
-xcol_p7 p7 pix 0 column
-xcol_h0 h0 pix 0 column
-xcol_h1 h1 pix 0 column
-xcol_h2 h2 pix 0 column
-xcol_h3 h3 pix 0 column
-xcol_h4 h4 pix 0 column
-xcol_h5 h5 pix 0 column
-xcol_h6 h6 pix 0 column
-xcol_h7 h7 pix 0 column
+.include $ROOT/benches/include/macro.sp
 
 .control
 set num_threads=1
-save v(ready) v(start) v(dly_out) i(v.xcol_x0.vmeter) i(v.xcol_x1.vmeter) i(v.xcol_x2.vmeter) i(v.xcol_x3.vmeter) i(v.xcol_x4.vmeter) i(v.xcol_x5.vmeter) i(v.xcol_x6.vmeter) i(v.xcol_x7.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_y1.vmeter) i(v.xcol_y2.vmeter) i(v.xcol_y3.vmeter) i(v.xcol_y4.vmeter) i(v.xcol_y5.vmeter) i(v.xcol_y6.vmeter) i(v.xcol_y7.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_p1.vmeter) i(v.xcol_p2.vmeter) i(v.xcol_p3.vmeter) i(v.xcol_p4.vmeter) i(v.xcol_p5.vmeter) i(v.xcol_p6.vmeter) i(v.xcol_p7.vmeter) i(v.xcol_h0.vmeter) i(v.xcol_h1.vmeter) i(v.xcol_h2.vmeter) i(v.xcol_h3.vmeter) i(v.xcol_h4.vmeter) i(v.xcol_h5.vmeter) i(v.xcol_h6.vmeter) i(v.xcol_h7.vmeter)
-tran 500n 440u
+set xtrtol=7
+save v(vddd) v(ready) v(start) v(dly_out) i(v.xcol_x0.vmeter) i(v.xcol_x1.vmeter) i(v.xcol_x2.vmeter) i(v.xcol_x3.vmeter) i(v.xcol_x4.vmeter) i(v.xcol_x5.vmeter) i(v.xcol_x6.vmeter) i(v.xcol_x7.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_y1.vmeter) i(v.xcol_y2.vmeter) i(v.xcol_y3.vmeter) i(v.xcol_y4.vmeter) i(v.xcol_y5.vmeter) i(v.xcol_y6.vmeter) i(v.xcol_y7.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_p1.vmeter) i(v.xcol_p2.vmeter) i(v.xcol_p3.vmeter) i(v.xcol_p4.vmeter) i(v.xcol_p5.vmeter) i(v.xcol_p6.vmeter) i(v.xcol_p7.vmeter) i(v.xcol_h0.vmeter) i(v.xcol_h1.vmeter) i(v.xcol_h2.vmeter) i(v.xcol_h3.vmeter) i(v.xcol_h4.vmeter) i(v.xcol_h5.vmeter) i(v.xcol_h6.vmeter) i(v.xcol_h7.vmeter)
+tran 500n 500u
 let half = v(vddd)[0]/2
 let d1 = -1
 meas tran d1 trig v(start) val=$&half fall=1 targ v(dly_out) val=$&half rise=1 td=321u
