@@ -130,7 +130,8 @@ def settle_report(path, start, ready_level, finals=None, code=None):
         if finals.shape != (columns.shape[1],):
             raise MeasureError(f"{finals.size} final values for {columns.shape[1]} columns")
         worst = max(settle_time(time, column, start, final=final) for column, final in zip(columns.T, finals))
-    ready_time = crossing(time, ready, ready_level, rising=True, after=start)
+    # READY may rise before the start time (during a supply ramp), which gives a negative margin
+    ready_time = crossing(time, ready, ready_level, rising=True, after=time[0])
     return worst * 1e6, (ready_time - start - worst) * 1e6
 
 

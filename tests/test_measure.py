@@ -196,6 +196,17 @@ def test_ready_before_settling_gives_negative_margin(tmp_path):
     assert margin < 0
 
 
+def test_ready_before_the_ramp_end_counts_against_the_margin(tmp_path):
+    time = np.linspace(0, 1.4e-3, 14001)
+    ready = np.where(time > 0.9e-3, 1.2, 0.0)
+    current = 1e-9 * (1 - np.exp(-np.maximum(time - 0.8e-3, 0) / 40e-6))
+    path = tmp_path / "ramp.dat"
+    np.savetxt(path, np.column_stack([time, ready, current]))
+    settle, margin = measure.settle_report(path, 1e-3, 0.6, code=16)
+    assert settle == pytest.approx(0.0, abs=1.0)
+    assert margin == pytest.approx(-100.0, abs=1.0)
+
+
 def test_wrdata_pairs_are_stripped(tmp_path):
     path = tmp_path / "pairs.dat"
     time = np.arange(5.0)
