@@ -52,10 +52,31 @@ models and joined to the analog netlist through XSPICE bridges and d_cosim (``bu
 bridges drive each output through 5 kohm, the drive of a size-1 cell. The transistor-level netlist stays in
 ``benches/seqtran.sp``, and a whole-macro run with it remains open in ``signoff/pending``.
 
-With the gate-level sequencer the whole macro is still slow. The iq bench (gear, reltol 1e-5) took about
-12 minutes of wall time, shared with other runs, to reach 26 us at tt before it stalled on a time step, and a
-wake run at tt (trapezoidal rule, reltol 1e-6) had not finished its 440 us after 28 minutes. The wake and iq
-benches are therefore held to 20 minutes a run, so that CI ends within its budget, and their rows stay open.
-The cost was not traced further. The clock edges reach the analog netlist only through the bridge inputs,
-so the suspects are the 32 column loads and the reference's start-up at the tolerances that the time-step
-stalls forced.
+With the gate-level sequencer the whole macro was still slow, and the cost was traced in scratch runs of
+the wake netlist at tt for its first 40 us, one ngspice thread each.
+
+==========================================  =======  ==========  ==========  ========
+Options                                     rx MOS   Accepted    Newton      CPU
+                                                     points      iterations
+==========================================  =======  ==========  ==========  ========
+trapezoidal, reltol 1e-6, Sparse 1.3        65       10,116      25,843      824 s
+the same with KLU and trtol 7               65       6,175       17,034      527 s
+gear, reltol 1e-4, KLU, trtol 7             65       2,469       8,572       285 s
+the same, boost group as m=15 kit devices   23       2,440       7,448       134 s
+the same with the clock held low            23       308         3,284       55 s
+==========================================  =======  ==========  ==========  ========
+
+Three causes stand out. XSPICE lowers the truncation tolerance trtol from 7 to 1 for the whole circuit
+as soon as one bridge is present, which the decks undo with ``set xtrtol=7``. ngspice used Sparse 1.3
+for the 11,000 equations until ``.option klu`` was given. The tightened tolerances that earlier
+time-step stalls had forced cost a factor of two to three in time points. Once these are removed, about
+90% of the load time goes to device evaluation, so the number of MOS devices counts directly. The 15 boost
+units, their cascodes and the 15 pixel copies of each receiver act only as groups, so each group is one
+kit device with m=15 (``cells/rx.sp``), which cut the macro from about 3,200 to 1,700 MOS devices.
+
+The clock edges remain the largest cost. Each pulse corner is a breakpoint after which the step restarts
+near 15 ps and doubles back to the 500 ns limit, so every edge costs about 25 accepted points whether or
+not anything but the clock node moves. A bare clock source with its 1 kohm and 100 fF takes 2,090 points
+for the same 40 us. Smooth (tanh) edges without breakpoints took more points, because the steps then
+overran the edges and were rejected. At about 40 ms a point for the whole macro, the clock costs about
+2 s of CPU a simulated microsecond.
