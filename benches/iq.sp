@@ -5,7 +5,7 @@ whole macro at code 16 once READY has risen
 .include $ROOT/cells/silretinabias.sp
 
 * KLU, and the default truncation tolerance that XSPICE would lower to 1 for the bridges
-.option klu
+.option klu method=gear reltol=1e-5
 
 * supplies and inputs through 1 kohm with 5 ns edges and 100 fF of wire
 vdda vdda 0 {vdd}
@@ -25,7 +25,7 @@ cwire_start start 0 100f
 .control
 set num_threads=1
 set xtrtol=7
-save i(vdda) v(ready)
+save i(vdda) v(ready) v(vddd)
 tran 500n 330u
 let half = v(vddd)[0]/2
 let t_ready = -1
