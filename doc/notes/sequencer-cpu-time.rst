@@ -80,3 +80,13 @@ not anything but the clock node moves. A bare clock source with its 1 kohm and 1
 for the same 40 us. Smooth (tanh) edges without breakpoints took more points, because the steps then
 overran the edges and were rejected. At about 40 ms a point for the whole macro, the clock costs about
 2 s of CPU a simulated microsecond.
+
+Ramp bench
+----------
+
+The ramp bench (``benches/ramp.sp``) runs the whole macro for 1.4 ms with gear, reltol 1e-5, KLU and
+trtol 7, and starts the clock at 500 us, where VDDD reaches the sequencer's input threshold. Run through
+``signoff sim`` at slow_cold, with seven other runs sharing the eight cores, it took 2,682 s of analysis
+time, and 2,739 s at tt. That is about 45 minutes a corner, against the 20 minutes that the plan allowed
+and the 30 minutes that CI aims at for the whole run, so the bench is given 75 minutes and sets the length
+of CI. These runs were made with the cascoded boost units that ``doc/notes/boost-release.rst`` describes.
