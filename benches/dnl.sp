@@ -167,6 +167,18 @@ let law_pa = law*1e12
 echo "unit_pa = $&unit_pa"
 echo "unit_law_pa = $&law_pa"
 echo "unit current over the sweep against the law: $&unit_low to $&unit_high"
+let ratio = vunit#branch/law
+let highest_off = -1
+let index = 0
+while index < length(ratio)
+  if ratio[index] < 0.8 or ratio[index] > 1.2
+    if v(code)[index] > highest_off
+      let highest_off = v(code)[index]
+    end
+  end
+  let index = index + 1
+end
+echo "highest sweep point with the unit copy off its law (-1 for none): $&highest_off"
 let current = vector(128)*0
 let code = 0
 while code < 32

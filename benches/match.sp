@@ -55,6 +55,12 @@ blaw vdda law_top v=0.693147*8.617333e-5*(temper+273.15)
 .nodeset v(pb)={vdd-0.21} v(pc)={vdd-0.42} v(xref.d2)={vdd-0.23} v(xref.rtop)={vdd-0.018} v(xref.rmid)={vdd-0.01}
 .nodeset v(xref.nc)=0.53 v(la)=0.21 v(xref.na)=0.21
 
+* newton limits
+* Newton is given 500 iterations at the operating point and at each step, because source stepping ends
+* about 1% off the Newton solution in the reference and up to 3% in the taps, and the transient fallback
+* leaves the unit copy far off its law.
+.option itl1=500 itl2=500
+
 * x channel, the replica line ends on the supply
 xdac vdd 0 pb pc b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 pd out dac5
 xdist vdd 0 out pb pc pd l0 l1 l2 l3 l4 l5 l6 l7 vdda dist
