@@ -27,9 +27,10 @@ No Failing case                                            Severity  Repair     
                                                                      exported VTOP and trips against the exported VBOT
 6  Passive and transistor extremes pair beyond the         serious   cap_cmim does not follow the transistor corner             crossings run before the corners close
    locked corners                                                                                                               (later work)
-7  The ramp bench may take 13 to 49 minutes a corner       serious   measured far worse: the whole macro runs the gate-level    CI output, doc/notes/sequencer-cpu-time.rst;
-                                                                     sequencer through d_cosim, and the ramp bench is not      ramp rows open in signoff/pending
-                                                                     built
+7  The ramp bench may take 13 to 49 minutes a corner       serious   the whole macro runs the gate-level sequencer through      CI output, doc/notes/sequencer-cpu-time.rst
+                                                                     d_cosim, KLU and trtol 7, and the ramp clock starts where
+                                                                     the sequencer can see it; the ramp still takes about 45
+                                                                     minutes a corner
 8  The delay carries n, so a design sized without it is    moderate  C_D is centred by simulation of the whole chain            main_typical
    20 to 30% long
 9  Always-on DAC units were under-counted                  moderate  the unit is 625 pA                                         quiescent
@@ -61,13 +62,18 @@ No Failing case                                            Severity  Repair     
                                                                      relaxation
 20 Boost units load the rx gate                            moderate  boost units of a quarter of the unit area                  settle_wake at slow_cold
 21 A probe source inside ref                               moderate  the loop comes out on the ports LA and LB                  stability
-22 Bench faults: a delay bench that stops on a time step   moderate  the start bench now measures both rows at fast_hot; the    start rows at every corner; the delay
-   and a start bench with no ALIVE crossing                          time step still stalls in the delay bench's slow_cold      row at slow_cold stays open in
-                                                                     supply sweep and in the whole-macro benches                signoff/pending
+22 Bench faults: a delay bench that stops on a time step   moderate  the start bench measures both rows at fast_hot; the delay  start rows and delay rows at every corner;
+   and a start bench with no ALIVE crossing                          bench runs with gear, reltol 1e-5 and KLU, and the         whole-macro stalls in signoff/pending
+                                                                     whole-macro benches still stall on a time step in some
+                                                                     runs
 == ======================================================= ========= ========================================================== ==========================================
 
 Cases of the second review of the plan
 --------------------------------------
+
+The first whole-macro runs with a working sequencer added one case, kept in doc/notes/boost-release.rst:
+the cascodes of the boost units on the shared PC kicked it by 60 mV as BOOST fell, and the replica delay
+came out 6 to 17% long. The boost units lost their cascodes, and the wake bench covers it.
 
 Four further cases were worked by hand against the plan. Each held, and each is one of the findings above:
 READY rising at a fixed count while code 1 settles (finding 16), a final value taken from the end of a short
