@@ -14,6 +14,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettled(MeasureError):
+    """A readable record that does not prove its final value."""
+
+
 def load(path, columns):
     path = pathlib.Path(path)
     if not path.exists():
@@ -71,7 +75,7 @@ def end_value(time, signal, window, flatness=0.005):
         raise MeasureError("final value is zero, so no band can be set")
     movement = (np.max(tail) - np.min(tail)) / abs(final)
     if movement >= flatness:
-        raise MeasureError(f"the last {window * 1e6:.6g} us of the record move by {100 * movement:.3g}%, so it has not settled")
+        raise NotSettled(f"the last {window * 1e6:.6g} us of the record move by {100 * movement:.3g}%, so it has not settled")
     return float(final)
 
 
@@ -87,7 +91,7 @@ def settle_time(time, signal, start, final=None, window=None, band=0.05):
         raise MeasureError("final value is zero, so no band can be set")
     outside = np.abs(signal - final) > band * abs(final)
     if outside[-1]:
-        raise MeasureError(f"the record ends at {signal[-1]:.6g}, outside {100 * band:g}% of the final value {final:.6g}")
+        raise NotSettled(f"the record ends at {signal[-1]:.6g}, outside {100 * band:g}% of the final value {final:.6g}")
     after = time >= start
     if not np.any(after):
         raise MeasureError("the record ends before the start time")
@@ -197,7 +201,13 @@ def main(argv=None):
             data = strip_wrdata(path)
             temporary = path.with_suffix(".stripped")
             np.savetxt(temporary, data)
-            settle, margin = settle_report(temporary, args.start, args.ready_level, finals, args.code)
+            try:
+                settle, margin = settle_report(temporary, args.start, args.ready_level, finals, args.code)
+            except NotSettled as error:
+                # the record is readable but proves no final value, so the rows get no figure and fail,
+                # while the deck's own figures from the same run still stand
+                print(f"measure: no settling figures, {error}", file=sys.stderr)
+                return 0
             print(f"settle_us = {settle:.6g}")
             print(f"ready_margin_us = {margin:.6g}")
     except MeasureError as error:

@@ -262,9 +262,32 @@ def test_command_line_settle_needs_one_source_of_final_value(tmp_path, capsys):
     assert measure.main(arguments + ["--code", "16"]) == 0
 
 
-def test_command_line_settle_fails_on_a_slow_tail(tmp_path, capsys):
+def test_command_line_settle_prints_no_figures_on_a_slow_tail(tmp_path, capsys):
+    # the settling rows then get no value and fail, while the deck's own figures stand
     time = np.linspace(0, 300e-6, 3001)
     write_pairs(tmp_path / "ramp.dat", time, np.where(time > 290e-6, 1.2, 0.0), slow_tail(time))
     arguments = ["settle", str(tmp_path / "ramp.dat"), "--start", "0", "--ready-level", "0.6", "--code", "16"]
-    assert measure.main(arguments) == 1
-    assert "not settled" in capsys.readouterr().err
+    assert measure.main(arguments) == 0
+    out = capsys.readouterr()
+    assert "settle_us" not in out.out and "ready_margin_us" not in out.out
+    assert "not settled" in out.err
+
+
+def test_cli_prints_settling_figures_for_a_settled_record(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 400e-6, 4001)
+    ready = np.where(time > 290e-6, 1.2, 0.0)
+    settled = 1e-9 * (1 - np.exp(-time / 20e-6))
+    np.savetxt(tmp_path / "wake.dat", np.column_stack([time, ready, time, settled]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = measure.main(["settle", "wake.dat", "--start", "0", "--ready-level", "0.6", "--code", "16"])
+    out = capsys.readouterr().out
+    assert status == 0
+    settle = float(out.split("settle_us = ")[1].split()[0])
+    margin = float(out.split("ready_margin_us = ")[1].split()[0])
+    assert settle == pytest.approx(20e-6 * np.log(20) * 1e6, rel=0.02)
+    assert margin == pytest.approx(290 - settle, abs=1.0)
+
+
+def test_cli_fails_on_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["settle", "wake.dat", "--start", "0", "--ready-level", "0.6", "--code", "16"]) == 1
