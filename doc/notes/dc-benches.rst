@@ -111,13 +111,37 @@ failed with ``.option gshunt=1e-15`` and with nodesets on the startup latches
 run outside signoff on a copy of the deck whose bits stay at code 1 until the
 last 32 steps. The slow_cold run takes about 7 minutes.
 
+Three shorter decks were run at slow_cold outside signoff, on the netlist of
+the signoff run:
+
+- A walk from code 1 to 0 in 32 steps, its operating point found at code 1
+  with BOOST low (by dynamic gmin stepping, unit copy at 1.0016 of its law).
+  It fails at exactly the same point as the full sweep. The unit copy stays at
+  1.0016 down to code 0.47 and drops to 0.46 to 0.49 from code 0.44. Over the
+  same stretch the DAC output of channel x (the dist input diode) falls from
+  0.172 V at code 1 to 0.151 V at code 0.5 and 0.099 V at code 0.47, so the
+  failure sets in as the input diode of dist loses the last of its current.
+  The 33 points took 8 minutes, almost all of it in the fallbacks.
+- An operating point found directly at code 0 with BOOST asserted, followed by
+  a sweep that releases BOOST, as at code 31. The operating point at code 0
+  already failed Newton, gmin and source stepping and ended in the transient
+  fallback, and so did every following step. The run was stopped after
+  10 minutes, before its state was printed.
+- An operating point at code 0 with BOOST low and ``.option gshunt=1e-12``.
+  It also failed every method down to the transient fallback.
+
+A separate route to code 0 therefore does not help, because the code 0 point
+itself defeats Newton at slow_cold, whether it is reached by a walk or solved
+from the nodesets. Finer steps near code 0, a tighter abstol and a hold on the
+ALIVE latch were not run, and the dnl deck is unchanged.
+
 Open points
 -----------
 
-- The dnl sweep at slow_cold loses the conducting state between code 1 and
-  code 0, while every DAC output falls to its off current, so the row has no
-  figure there. Measuring code 0 without walking there from code 1 (for
-  example, its own sweep started at code 1 with a longer walk) was not tried.
+- The dnl sweep at slow_cold loses the conducting state between code 0.47 and
+  code 0.44, as every DAC output falls to its off current, so the row has no
+  figure there. A code 0 point solved on its own fails in the same way, and
+  the node that stops Newton was not identified.
 - Seeds 1, 9 and 14 of the match run reach their operating point by source
   stepping and carry an offset of up to 3% in their taps. Their tap ratios
   differ from the Newton path by less than 0.2 percentage points.
