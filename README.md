@@ -31,38 +31,39 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 ## Results
 
 Figures are from the schematic (transistor level, no layout extracted), from `signoff sim` runs of each
-bench at the named corner on this revision, the same decks that `signoff run` uses in CI. Unmet rows stand in
-`signoff/pending` with their reasons, which CI prints.
+bench at the named corner, the same decks that `signoff run` uses in CI, on this revision unless a cell
+says otherwise. Unmet rows stand in `signoff/pending` with their reasons, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| delay_spread | delay.delay_us | 65.65 to 133.65 us | 100.4 | 131.1, run stalls later | 52.1 **unmet** |
-| delay_supply | delay.supply_shift_pct | at most 5 % | 0.69 | not measured, run stalls | 4.64 |
-| dnl | dnl.worst_lsb | at most 0.5 LSB | 2.67 **unmet** | 4774 **unmet** (starved dc state) | 0.17 |
-| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | **not measured**: seeds 3 and 7 find no operating point; the others give 2.3 to 2.6 | not judged here | not judged here |
-| settle_wake | wake.settle_us | at most 300 us | not measured (bench too slow) | not measured | not measured |
-| ready_wake | wake.ready_margin_us | at least 0 us | not measured (bench too slow) | not measured | not measured |
-| main_typical | wake.delay_us | 99 to 101 us | not measured (bench too slow); replica alone 100.4 | not judged here | not judged here |
-| main_corners | wake.delay_us | 65.65 to 133.65 us | not measured | not measured | not measured |
-| settle_ramp | ramp.settle_us | at most 300 us | bench not built | bench not built | bench not built |
-| ready_ramp | ramp.ready_margin_us | at least 0 us | bench not built | bench not built | bench not built |
+| delay_spread | delay.delay_us | 65.65 to 133.65 us | 100.07 | 130.1 | 52.1 **unmet** |
+| delay_supply | delay.supply_shift_pct | at most 5 % | 0.74 | 2.14 | 4.62 |
+| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.038 | **not measured** (dc walk loses the reference below code 0.47) | 0.166 |
+| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 4.16 **unmet** | not judged here | not judged here |
+| settle_wake | wake.settle_us | at most 300 us | **not measured**: record end still moves 1.5% in 100 us; columns 5.3% low at 300 us | **not measured** (5.6% in the last 100 us) | **not measured** (0.75% in the last 100 us) |
+| ready_wake | wake.ready_margin_us | at least 0 us | **not measured**, READY at 299.5 us with columns 5% low | **not measured** | **not measured** |
+| main_typical | wake.delay_us | 99 to 101 us | 98.52 **unmet** | not judged here | not judged here |
+| main_corners | wake.delay_us | 65.65 to 133.65 us | 98.52 | 129.8 | 58.2 **unmet** |
+| settle_ramp | ramp.settle_us | at most 300 us | **not measured**, time step stalls at 463 us (an earlier run gave 0) | **not measured**, stalls at 1.01 ms | **not measured** (run stopped unfinished) |
+| ready_ramp | ramp.ready_margin_us | at least 0 us | **not measured** (an earlier run gave -23.5 **unmet**) | **not measured** | **not measured** |
 | pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 5.51 |
 | pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 5.51 **unmet** |
-| quiescent | iq.vdda_ua | at most 0.5 uA | not measured (run stalls) | not judged here | not judged here |
+| quiescent | iq.vdda_ua | at most 0.5 uA | 0.471 | not judged here | not judged here |
 | stability | stab.pm_deg | at least 45 deg | 180 (loop gain 0.59) | 180 (0.59) | 180 (0.59) |
 | startup_wake | start.wake_pct | 95 to 105 % | 102.3 | 102.9 | 100.7 |
-| startup_ramp | start.ramp_pct | 95 to 105 % | 100.0 | 98.2 | 100.0 |
+| startup_ramp | start.ramp_pct | 95 to 105 % | 100.05 | 98.3 | 100.0 |
 | model_delay | model.delay_error_pct | at most 5 % | model not built | model not built | model not built |
 | jitter_stretch | model.jitter_pct | at most 0.5 % (stretch) | model not built | model not built | model not built |
 | logic_bench, logic_reset | seq.failures, seq.reset_unknowns | 0 | bench not built | | |
 | flow_setup, flow_hold, flow_route | flow.* | 0 ns slack, 0 violations | flow not built | | |
-| hys_shift (project row) | hys.hys_shift_pct | at most 1 % | 1.87 **unmet** | 1.03 **unmet** | 2.58 **unmet** |
+| hys_shift (project row) | hys.hys_shift_pct | at most 1 % | 1.87 **unmet** (earlier receiver; the run on this revision was not made) | 1.03 **unmet** (earlier receiver) | 2.58 **unmet** (earlier receiver) |
 | core_wake (drawn core) | core.wake_pct | 95 to 105 % | core not drawn | | |
 
-Other figures printed by the benches: the reference unit is 620, 467 and 861 pA at tt, slow_cold and
-fast_hot, V_R/U_T is 0.6913 at tt and within 0.64% of it at the other corners, and the reference with its
-start-up draws 101 nA at tt. The replica's two back-to-back delays agree within 0.26% at tt.
-
+The start bench takes its final current from a copy started in its conducting state, so a reference that
+never starts prints a share near zero. The planted fault `tests/faults/startup_injector_drain.patch` (the
+start-up injector's drain on VDD) gives wake_pct of 0.31, 0.24 and 3.12% at the three corners and fails
+startup_wake. The reference unit is 622, 469 and 862 pA at tt, slow_cold and fast_hot, V_R/U_T is 0.692 at
+tt and within 0.74% of it at the other corners, and the reference with its start-up draws 101 nA at tt.
 
 ## Design
 
@@ -75,10 +76,12 @@ it with the X replica tap through a 4 x 4 array of pixel devices, and the trigge
 the delay is C_D n_p U_T ln 16 / I_X. Cell ports are listed in doc/cells.rst, and the review of the plan is
 kept in doc/design_review.rst. Design failures and their fixes are in doc/notes/.
 
-The whole-macro benches (wake, pd, iq) run the sequencer as its synthesised gate netlist in Icarus through
-XSPICE d_cosim, because at transistor level the 1 MHz clock costs about 22 s of CPU for each simulated
-microsecond of the whole macro (doc/notes/sequencer-cpu-time.rst). A whole-macro run with the
-transistor-level sequencer stays open in signoff/pending.
+The whole-macro benches (wake, ramp, pd, iq) run the sequencer as its synthesised gate netlist in Icarus
+through XSPICE d_cosim, because at transistor level the 1 MHz clock costs about 22 s of CPU for each
+simulated microsecond of the whole macro. Even so, each 1 MHz clock edge costs about 25 time points of the
+whole macro, and a wake run takes 25 to 35 minutes and a ramp run about 45 minutes a corner
+(doc/notes/sequencer-cpu-time.rst), so CI takes about an hour. A whole-macro run with the transistor-level
+sequencer stays open in signoff/pending.
 
 | Port | Direction | Description |
 |---|---|---|
