@@ -4,7 +4,7 @@ whole macro at code 16 once READY has risen
 .include $ROOT/build/rtl/seq_cosim.sp
 .include $ROOT/cells/silretinabias.sp
 
-* KLU, and the default truncation tolerance that XSPICE would lower to 1 for the bridges
+* KLU, and gear at reltol 1e-5 because 1e-4 stalled the time step; trtol 7 below, which XSPICE would lower to 1
 .option klu method=gear reltol=1e-5
 
 * supplies and inputs through 1 kohm with 5 ns edges and 100 fF of wire
