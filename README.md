@@ -30,22 +30,21 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
-Figures are from the schematic (transistor level, no layout extracted), from `signoff sim` runs of each
-bench at the named corner, the same decks that `signoff run` uses in CI, on this revision unless a cell
-says otherwise. Unmet rows stand in `signoff/pending` with their reasons, which CI prints.
+Figures are from the schematic (transistor level, no layout extracted), from the CI run of this revision on
+a clean clone (`bash .ci/run`, SIGNOFF OPEN, about 62 minutes on 8 cores), unless a cell says otherwise. Unmet rows stand in `signoff/pending` with their reasons, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | delay_spread | delay.delay_us | 65.65 to 133.65 us | 100.07 | 130.1 | 52.1 **unmet** |
 | delay_supply | delay.supply_shift_pct | at most 5 % | 0.74 | 2.14 | 4.62 |
-| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.038 | **not measured** (dc walk loses the reference below code 0.47) | 0.166 |
+| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.043 | **not measured** (dc walk loses the reference below code 0.47) | 0.166 |
 | tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 4.16 **unmet** | not judged here | not judged here |
 | settle_wake | wake.settle_us | at most 300 us | **not measured**: record end still moves 1.5% in 100 us; columns 5.3% low at 300 us | **not measured** (5.6% in the last 100 us) | **not measured** (0.75% in the last 100 us) |
 | ready_wake | wake.ready_margin_us | at least 0 us | **not measured**, READY at 299.5 us with columns 5% low | **not measured** | **not measured** |
 | main_typical | wake.delay_us | 99 to 101 us | 98.52 **unmet** | not judged here | not judged here |
 | main_corners | wake.delay_us | 65.65 to 133.65 us | 98.52 | 129.8 | 58.2 **unmet** |
-| settle_ramp | ramp.settle_us | at most 300 us | **not measured**, time step stalls at 463 us (an earlier run gave 0) | **not measured**, stalls at 1.01 ms | **not measured** (run stopped unfinished) |
-| ready_ramp | ramp.ready_margin_us | at least 0 us | **not measured** (an earlier run gave -23.5 **unmet**) | **not measured** | **not measured** |
+| settle_ramp | ramp.settle_us | at most 300 us | **not measured**, time step stalls at 463 us (an earlier run gave 0) | **not measured**, stalls at 1.01 ms | 28 |
+| ready_ramp | ramp.ready_margin_us | at least 0 us | **not measured** (an earlier run gave -23.5 **unmet**) | **not measured** | -246.5 **unmet** |
 | pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 5.51 |
 | pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 5.51 **unmet** |
 | quiescent | iq.vdda_ua | at most 0.5 uA | 0.471 | not judged here | not judged here |
@@ -56,14 +55,16 @@ says otherwise. Unmet rows stand in `signoff/pending` with their reasons, which 
 | jitter_stretch | model.jitter_pct | at most 0.5 % (stretch) | model not built | model not built | model not built |
 | logic_bench, logic_reset | seq.failures, seq.reset_unknowns | 0 | bench not built | | |
 | flow_setup, flow_hold, flow_route | flow.* | 0 ns slack, 0 violations | flow not built | | |
-| hys_shift (project row) | hys.hys_shift_pct | at most 1 % | 1.87 **unmet** (earlier receiver; the run on this revision was not made) | 1.03 **unmet** (earlier receiver) | 2.58 **unmet** (earlier receiver) |
+| hys_shift (project row) | hys.hys_shift_pct | at most 1 % | 1.90 **unmet** | 0.017 | **not measured**, time step stalls |
 | core_wake (drawn core) | core.wake_pct | 95 to 105 % | core not drawn | | |
 
 The start bench takes its final current from a copy started in its conducting state, so a reference that
 never starts prints a share near zero. The planted fault `tests/faults/startup_injector_drain.patch` (the
 start-up injector's drain on VDD) gives wake_pct of 0.31, 0.24 and 3.12% at the three corners and fails
 startup_wake. The reference unit is 622, 469 and 862 pA at tt, slow_cold and fast_hot, V_R/U_T is 0.692 at
-tt and within 0.74% of it at the other corners, and the reference with its start-up draws 101 nA at tt.
+tt and within 0.74% of it at the other corners, and the reference with its start-up draws 101 nA at tt (start
+bench figures from `signoff sim` runs). In the ramp at fast_hot the count starts while the supply is still
+rising, so READY rises before the ramp ends and about 250 us before the last column settles.
 
 ## Design
 
