@@ -22,10 +22,10 @@ xtap TAP CLAMP x VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 
 xdump VSS CLAMPB x VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow, its gate sits at vdd while the tap runs and tunnels into x
 
 * boost units, a quarter of the unit area at its w/l
-* the boost current needs no ratio accuracy, and the copies act only through their sum, so each
-* group is one kit device with m=15, whose mismatch is drawn as for one device of 15 times the area
-* The boost units have no cascode, because their ratio needs no accuracy, and cascodes on the shared PC
-* kicked it by 60 mV as BOOST fell in all 36 receivers at once, which the reference took 200 us to recover.
+* The boost current needs no ratio accuracy and the copies act only through their sum, so each group is
+* one kit device with m=15, whose mismatch is drawn as for one device of 15 times the area. The boost
+* units have no cascode, because cascodes on the shared PC kicked it by 60 mV as BOOST fell in all 36
+* receivers at once, which the reference took 200 us to recover.
 xbu xb LINE VDD VDD sg13_lv_pmos w=0.3u l=10u m=15 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 3 um2 each, w/l 0.03 as xo
 xbs x BOOSTB xb VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow for the same reason as xdump
 
