@@ -21,61 +21,104 @@ rboostb boostb_src boostb 1k
 * some seeds. Between two codes the bits move in a straight line to the next code, since Newton
 * fails on a whole code step and gmin stepping can then land in the zero-current state of the
 * reference. Only whole codes are kept.
+* Below code 1 each channel in turn walks to code 0 and back while the others hold code 1 (x
+* from sweep point 1 to -1, y from -1 to -3, w from -3 to -5, h from -5 to -6). At slow_cold Newton
+* fails wherever two or more channels carry no current at once, and the fallbacks then end in the
+* zero-current state.
 vcode code 0 32
 eboost boost_src 0 vol='{vdd}*min(max(v(code) - 31, 0), 1)'
 eboostb boostb_src 0 vol='{vdd} - v(boost_src)'
 .func digit(n, w) = floor(n/w + 0.01) - 2*floor(n/(2*w) + 0.01)
 .func bit(c, w) = (1 - c + floor(c))*digit(floor(c), w) + (c - floor(c))*digit(floor(c) + 1, w)
-eb0 b0_src 0 vol='{vdd}*bit(min(v(code), 31), 1)'
-ebb0 bb0_src 0 vol='{vdd} - v(b0_src)'
-eb1 b1_src 0 vol='{vdd}*bit(min(v(code), 31), 2)'
-ebb1 bb1_src 0 vol='{vdd} - v(b1_src)'
-eb2 b2_src 0 vol='{vdd}*bit(min(v(code), 31), 4)'
-ebb2 bb2_src 0 vol='{vdd} - v(b2_src)'
-eb3 b3_src 0 vol='{vdd}*bit(min(v(code), 31), 8)'
-ebb3 bb3_src 0 vol='{vdd} - v(b3_src)'
-eb4 b4_src 0 vol='{vdd}*bit(min(v(code), 31), 16)'
-ebb4 bb4_src 0 vol='{vdd} - v(b4_src)'
-rb0_x b0_src b0_x 1k
-rb1_x b1_src b1_x 1k
-rb2_x b2_src b2_x 1k
-rb3_x b3_src b3_x 1k
-rb4_x b4_src b4_x 1k
-rbb0_x bb0_src bb0_x 1k
-rbb1_x bb1_src bb1_x 1k
-rbb2_x bb2_src bb2_x 1k
-rbb3_x bb3_src bb3_x 1k
-rbb4_x bb4_src bb4_x 1k
-rb0_y b0_src b0_y 1k
-rb1_y b1_src b1_y 1k
-rb2_y b2_src b2_y 1k
-rb3_y b3_src b3_y 1k
-rb4_y b4_src b4_y 1k
-rbb0_y bb0_src bb0_y 1k
-rbb1_y bb1_src bb1_y 1k
-rbb2_y bb2_src bb2_y 1k
-rbb3_y bb3_src bb3_y 1k
-rbb4_y bb4_src bb4_y 1k
-rb0_w b0_src b0_w 1k
-rb1_w b1_src b1_w 1k
-rb2_w b2_src b2_w 1k
-rb3_w b3_src b3_w 1k
-rb4_w b4_src b4_w 1k
-rbb0_w bb0_src bb0_w 1k
-rbb1_w bb1_src bb1_w 1k
-rbb2_w bb2_src bb2_w 1k
-rbb3_w bb3_src bb3_w 1k
-rbb4_w bb4_src bb4_w 1k
-rb0_h b0_src b0_h 1k
-rb1_h b1_src b1_h 1k
-rb2_h b2_src b2_h 1k
-rb3_h b3_src b3_h 1k
-rb4_h b4_src b4_h 1k
-rbb0_h bb0_src bb0_h 1k
-rbb1_h bb1_src bb1_h 1k
-rbb2_h bb2_src bb2_h 1k
-rbb3_h bb3_src bb3_h 1k
-rbb4_h bb4_src bb4_h 1k
+.func channel_code(s, k) = min(max(s, min(abs(s + 2*k), 1)), 31)
+
+* bits of channel x
+eb0_x b0_x_src 0 vol='{vdd}*bit(channel_code(v(code), 0), 1)'
+ebb0_x bb0_x_src 0 vol='{vdd} - v(b0_x_src)'
+eb1_x b1_x_src 0 vol='{vdd}*bit(channel_code(v(code), 0), 2)'
+ebb1_x bb1_x_src 0 vol='{vdd} - v(b1_x_src)'
+eb2_x b2_x_src 0 vol='{vdd}*bit(channel_code(v(code), 0), 4)'
+ebb2_x bb2_x_src 0 vol='{vdd} - v(b2_x_src)'
+eb3_x b3_x_src 0 vol='{vdd}*bit(channel_code(v(code), 0), 8)'
+ebb3_x bb3_x_src 0 vol='{vdd} - v(b3_x_src)'
+eb4_x b4_x_src 0 vol='{vdd}*bit(channel_code(v(code), 0), 16)'
+ebb4_x bb4_x_src 0 vol='{vdd} - v(b4_x_src)'
+rb0_x b0_x_src b0_x 1k
+rb1_x b1_x_src b1_x 1k
+rb2_x b2_x_src b2_x 1k
+rb3_x b3_x_src b3_x 1k
+rb4_x b4_x_src b4_x 1k
+rbb0_x bb0_x_src bb0_x 1k
+rbb1_x bb1_x_src bb1_x 1k
+rbb2_x bb2_x_src bb2_x 1k
+rbb3_x bb3_x_src bb3_x 1k
+rbb4_x bb4_x_src bb4_x 1k
+
+* bits of channel y
+eb0_y b0_y_src 0 vol='{vdd}*bit(channel_code(v(code), 1), 1)'
+ebb0_y bb0_y_src 0 vol='{vdd} - v(b0_y_src)'
+eb1_y b1_y_src 0 vol='{vdd}*bit(channel_code(v(code), 1), 2)'
+ebb1_y bb1_y_src 0 vol='{vdd} - v(b1_y_src)'
+eb2_y b2_y_src 0 vol='{vdd}*bit(channel_code(v(code), 1), 4)'
+ebb2_y bb2_y_src 0 vol='{vdd} - v(b2_y_src)'
+eb3_y b3_y_src 0 vol='{vdd}*bit(channel_code(v(code), 1), 8)'
+ebb3_y bb3_y_src 0 vol='{vdd} - v(b3_y_src)'
+eb4_y b4_y_src 0 vol='{vdd}*bit(channel_code(v(code), 1), 16)'
+ebb4_y bb4_y_src 0 vol='{vdd} - v(b4_y_src)'
+rb0_y b0_y_src b0_y 1k
+rb1_y b1_y_src b1_y 1k
+rb2_y b2_y_src b2_y 1k
+rb3_y b3_y_src b3_y 1k
+rb4_y b4_y_src b4_y 1k
+rbb0_y bb0_y_src bb0_y 1k
+rbb1_y bb1_y_src bb1_y 1k
+rbb2_y bb2_y_src bb2_y 1k
+rbb3_y bb3_y_src bb3_y 1k
+rbb4_y bb4_y_src bb4_y 1k
+
+* bits of channel w
+eb0_w b0_w_src 0 vol='{vdd}*bit(channel_code(v(code), 2), 1)'
+ebb0_w bb0_w_src 0 vol='{vdd} - v(b0_w_src)'
+eb1_w b1_w_src 0 vol='{vdd}*bit(channel_code(v(code), 2), 2)'
+ebb1_w bb1_w_src 0 vol='{vdd} - v(b1_w_src)'
+eb2_w b2_w_src 0 vol='{vdd}*bit(channel_code(v(code), 2), 4)'
+ebb2_w bb2_w_src 0 vol='{vdd} - v(b2_w_src)'
+eb3_w b3_w_src 0 vol='{vdd}*bit(channel_code(v(code), 2), 8)'
+ebb3_w bb3_w_src 0 vol='{vdd} - v(b3_w_src)'
+eb4_w b4_w_src 0 vol='{vdd}*bit(channel_code(v(code), 2), 16)'
+ebb4_w bb4_w_src 0 vol='{vdd} - v(b4_w_src)'
+rb0_w b0_w_src b0_w 1k
+rb1_w b1_w_src b1_w 1k
+rb2_w b2_w_src b2_w 1k
+rb3_w b3_w_src b3_w 1k
+rb4_w b4_w_src b4_w 1k
+rbb0_w bb0_w_src bb0_w 1k
+rbb1_w bb1_w_src bb1_w 1k
+rbb2_w bb2_w_src bb2_w 1k
+rbb3_w bb3_w_src bb3_w 1k
+rbb4_w bb4_w_src bb4_w 1k
+
+* bits of channel h
+eb0_h b0_h_src 0 vol='{vdd}*bit(channel_code(v(code), 3), 1)'
+ebb0_h bb0_h_src 0 vol='{vdd} - v(b0_h_src)'
+eb1_h b1_h_src 0 vol='{vdd}*bit(channel_code(v(code), 3), 2)'
+ebb1_h bb1_h_src 0 vol='{vdd} - v(b1_h_src)'
+eb2_h b2_h_src 0 vol='{vdd}*bit(channel_code(v(code), 3), 4)'
+ebb2_h bb2_h_src 0 vol='{vdd} - v(b2_h_src)'
+eb3_h b3_h_src 0 vol='{vdd}*bit(channel_code(v(code), 3), 8)'
+ebb3_h bb3_h_src 0 vol='{vdd} - v(b3_h_src)'
+eb4_h b4_h_src 0 vol='{vdd}*bit(channel_code(v(code), 3), 16)'
+ebb4_h bb4_h_src 0 vol='{vdd} - v(b4_h_src)'
+rb0_h b0_h_src b0_h 1k
+rb1_h b1_h_src b1_h 1k
+rb2_h b2_h_src b2_h 1k
+rb3_h b3_h_src b3_h 1k
+rb4_h b4_h_src b4_h 1k
+rbb0_h bb0_h_src bb0_h 1k
+rbb1_h bb1_h_src bb1_h 1k
+rbb2_h bb2_h_src bb2_h 1k
+rbb3_h bb3_h_src bb3_h 1k
+rbb4_h bb4_h_src bb4_h 1k
 
 * reference
 xheader vdda vdd pd header
@@ -140,7 +183,7 @@ cwire_column top 0 0.3p
 * zero-current state of the reference would not meet.
 .control
 set num_threads=1
-dc vcode 32 0 -0.03125
+dc vcode 32 -6 -0.03125
 let supply = v(vdda)[0]
 let headroom = vecmin(v(vdd) - pb)
 let alive_min = vecmin(v(alive))
@@ -156,7 +199,7 @@ echo "unit_pa = $&unit_pa"
 echo "unit_law_pa = $&law_pa"
 echo "unit current over the sweep against the law: $&unit_low to $&unit_high"
 let ratio = vunit#branch/law
-let highest_off = -1
+let highest_off = -9
 let index = 0
 while index < length(ratio)
   if ratio[index] < 0.8 or ratio[index] > 1.2
@@ -166,9 +209,15 @@ while index < length(ratio)
   end
   let index = index + 1
 end
-echo "highest sweep point with the unit copy off its law (-1 for none): $&highest_off"
+echo "highest sweep point with the unit copy off its law (-9 for none): $&highest_off"
+
+* taps, code 0 of each channel where it alone is at code 0
 let current = vector(128)*0
-let code = 0
+let current[0] = v.xcolumn_x.vtap#branch[1024]
+let current[32] = v.xcolumn_y.vtap#branch[1088]
+let current[64] = v.xcolumn_w.vtap#branch[1152]
+let current[96] = v.xcolumn_h.vtap#branch[1216]
+let code = 1
 while code < 32
   let current[0+code] = v.xcolumn_x.vtap#branch[32*(32-code)]
   let current[32+code] = v.xcolumn_y.vtap#branch[32*(32-code)]
@@ -203,6 +252,10 @@ let low = current[1]*1e12
 let mid = current[2]*1e12
 let high = current[3]*1e12
 echo "channel x tap at codes 0, 1, 2, 3 (pA): $&zero $&low $&mid $&high"
+let zero_y = current[32]*1e12
+let zero_w = current[64]*1e12
+let zero_h = current[96]*1e12
+echo "taps of channels y, w and h at code 0 (pA): $&zero_y $&zero_w $&zero_h"
 let tap16 = current[16]*1e9
 let tap31 = current[31]*1e9
 echo "tap_x_code16_na = $&tap16"
