@@ -44,11 +44,51 @@ the two taps moves by at most 0.18 percentage points between the two paths.
 DNL
 ---
 
-The dnl testbench starts the same way at code 31, then walks the codes down to
-0. Between two codes the bits move in a straight line, 32 steps a code, so that
-each point starts close to the one before. Only whole codes are kept. The log
+The dnl testbench starts the same way at code 31, then walks the four channels
+down to code 1 together. Between two codes the bits move in a straight line,
+32 steps a code, so that each point starts close to the one before. Only whole
+codes are kept. Below code 1 the channels go to code 0 one at a time. Each walks
+from code 1 to code 0 and back in the same steps while the other three hold
+code 1 (sweep points 1 to -1 for X, -1 to -3 for Y, -3 to -5 for W and -5 to
+-6 for H), and its code 0 tap is read where it alone is at code 0. The log
 gives the highest sweep point at which the unit copy is outside 20% of its law
-(``-1`` for none), which locates a failing stretch of the sweep.
+(``-9`` for none), which locates a failing stretch of the sweep.
+
+At code 0 a channel carries only off current from its DAC output to its tap.
+The dist input, the line cascode sources (al0 to alr), the line and the
+receiver diode are then held only by off currents, which at slow_cold leave
+them with almost no conductance. With one channel in that state every point converges. With two or
+more at once Newton fails, gmin and source stepping fail as well, and the
+transient fallback ends in the zero-current state of the reference (unit copy
+at 0.45 of its law, ALIVE at 0 V). This was seen in decks run outside signoff
+on the slow_cold netlist of ``dnl``, each walking from code 1 to code 0 from
+an operating point at code 1:
+
+========================================== ======================================
+Deck                                       Result
+========================================== ======================================
+channel X alone                            every point by Newton, tap 0.39 pA at
+                                           code 0, unit copy at 1.005 of its law
+four channels, X walks, Y, W and H at 1    every point by Newton
+two channels walking together              fallbacks from code 0.22
+four channels walking together             fallbacks from code 0.53
+four together, 1/256 code steps            fallbacks from code 0.45
+four together, ``itl2=500``                fallbacks from code 0.59
+two together, dump switch on before the    fallbacks from code 0.47
+output switch turns off
+two together, 1e12 to 1e15 ohm on the      no fallback at 1e12 and 1e15 ohm,
+lines, or ``gshunt`` 1e-12 to 1e-14        fallbacks at 1e13 and 1e14 ohm;
+                                           no fallback at 1e-12 and 1e-14,
+                                           fallbacks at 1e-13
+========================================== ======================================
+
+Extra conductance helps only by chance, so none is used. The circuit itself
+keeps its state at code 0. A transient of the four channels going from code 1
+to code 0 together over 10 us at slow_cold kept the unit copy between 1.0001
+and 1.0052 of its law and ALIVE at 1.079 V over 2 ms. At tt, where both
+sweeps converge, the X tap at code 0 reads -2.607 pA with all four channels at
+code 0 (previous sweep) and -2.611 pA with X alone at code 0, and worst_lsb is
+0.04288 against 0.04284.
 
 Results
 -------
@@ -86,62 +126,27 @@ nodesets, the operating point fell to source stepping and gave 63.31 and
 point of seeds 3 and 6 failed every method and the run was stopped after 120 s.
 
 The dnl testbench was run with ``signoff sim signoff/silretinabias.toml dnl
---corner C -j 1 --out build/d_C`` at each corner.
+--corner C --out build/d_C`` at each corner. Newton or gmin stepping solved every
+point, none reached source stepping or the transient fallback, and the unit
+copy stayed within 0.7% of its law over the sweep.
 
-========== ========= ======= ======= ======== =============================
-Corner     worst_lsb unit_pa law, pA code 0   Operating point
-                                     tap, pA
-========== ========= ======= ======= ======== =============================
-tt         0.0384    629.5   627.3   -2.9     one gmin stepping
-slow_cold  none      475.8   475.3   121.9    fallbacks failed from code
-                                              0.44 down, unit copy 0.45
-                                              of the law
-fast_hot   0.1663    882.2   882.7   -31.6    gmin stepping
-========== ========= ======= ======= ======== =============================
+========== ========= ======= ======= ======== ======== ========
+Corner     worst_lsb unit_pa law, pA code 0   code 1   code 31
+                                     tap, pA  tap, pA  tap, nA
+========== ========= ======= ======= ======== ======== ========
+tt         0.0428    631.3   627.3   -2.61    56.62    1.916
+slow_cold  0.0494    477.5   475.3   0.39     50.84    1.491
+fast_hot   0.1644    885.9   882.7   -31.98   21.93    1.796
+========== ========= ======= ======= ======== ======== ========
 
-At slow_cold the taps read 50.6 pA at code 1, 0.774 nA at code 16 and
-1.485 nA at code 31, where the reference conducted. Down to code 0.47 the unit
-copy stayed within 20% of its law (within 2% in the run with raised iteration
-limits below). Every point from code 0.44 to 0 failed Newton and the gmin and
-source stepping, ended in the transient fallback, and left the unit copy at
-0.45 to 0.49 of its law with ALIVE at 0 V. The same stretch failed with
-``.option itl1=500 itl2=500`` on the full deck (a 25 minute run). It also
-failed with ``.option gshunt=1e-15`` and with nodesets on the startup latches
-(kickb, kick, armed, sense, senseb and ALIVE at their running levels), both
-run outside signoff on a copy of the deck whose bits stay at code 1 until the
-last 32 steps. The slow_cold run takes about 7 minutes.
-
-Three shorter decks were run at slow_cold outside signoff, on the netlist of
-the signoff run:
-
-- A walk from code 1 to 0 in 32 steps, its operating point found at code 1
-  with BOOST low (by dynamic gmin stepping, unit copy at 1.0016 of its law).
-  It fails at exactly the same point as the full sweep. The unit copy stays at
-  1.0016 down to code 0.47 and drops to 0.46 to 0.49 from code 0.44. Over the
-  same stretch the DAC output of channel x (the dist input diode) falls from
-  0.172 V at code 1 to 0.151 V at code 0.5 and 0.099 V at code 0.47, so the
-  failure sets in as the input diode of dist loses the last of its current.
-  The 33 points took 8 minutes, almost all of it in the fallbacks.
-- An operating point found directly at code 0 with BOOST asserted, followed by
-  a sweep that releases BOOST, as at code 31. The operating point at code 0
-  already failed Newton, gmin and source stepping and ended in the transient
-  fallback, and so did every following step. The run was stopped after
-  10 minutes, before its state was printed.
-- An operating point at code 0 with BOOST low and ``.option gshunt=1e-12``.
-  It also failed every method down to the transient fallback.
-
-A separate route to code 0 therefore does not help, because the code 0 point
-itself defeats Newton at slow_cold, whether it is reached by a walk or solved
-from the nodesets. Finer steps near code 0, a tighter abstol and a hold on the
-ALIVE latch were not run, and the dnl deck is unchanged.
+The taps are those of channel X. The code 0 taps of the four channels agree
+within 0.02 pA at every corner.
 
 Open points
 -----------
 
-- The dnl sweep at slow_cold loses the conducting state between code 0.47 and
-  code 0.44, as every DAC output falls to its off current, so the row has no
-  figure there. A code 0 point solved on its own fails in the same way, and
-  the node that stops Newton was not identified.
+- The dc sweep does not solve two or more channels at code 0 at once at
+  slow_cold. Which node stops Newton was not found.
 - Seeds 1, 9 and 14 of the match run reach their operating point by source
   stepping and carry an offset of up to 3% in their taps. Their tap ratios
   differ from the Newton path by less than 0.2 percentage points.
