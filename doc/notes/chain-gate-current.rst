@@ -71,9 +71,7 @@ of minimum-length devices is the next candidate.
 Code 0 at slow_cold
 -------------------
 
-At slow_cold the operating point at code 0 does not converge (gmin and source
-stepping fail), whether the sweep ends at code 0 or starts there, and a shunt of
-1e14 ohm on every node did not help. The failed point reads 21 to 78 pA with
-the unit mirror near cut-off, so the headroom guard holds worst_lsb back and
-``dnl`` gives no figure at slow_cold. Codes 1 to 31 converge there (49.1, 97.3
-and 144.9 pA at codes 1 to 3, 1.440 nA at code 31 on channel X).
+At slow_cold the operating point failed wherever two or more channels sat at
+code 0 at once, and the fallbacks of ngspice then ended in the zero-current
+state of the reference. A transient of the same state conducts, so the dnl
+testbench now takes each channel to code 0 alone (doc/notes/dc-benches.rst).
