@@ -181,6 +181,10 @@ cwire_column top 0 0.3p
 * tap current seen through it lags by up to 5%, so the codes are a dc sweep. It counts only
 * while a unit copy of the reference is within 20% of the law at every point, which the
 * zero-current state of the reference would not meet.
+* Newton gets 500 iterations, as in the match bench, because at slow_cold the first point otherwise
+* left it for gmin stepping and ended off the reference's law
+.option itl1=500 itl2=500
+
 .control
 set num_threads=1
 dc vcode 32 -6 -0.03125

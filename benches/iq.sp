@@ -22,11 +22,13 @@ cwire_start start 0 100f
 
 .include $ROOT/benches/include/macro.sp
 
+* steps capped at 100 ns, as in the ramp bench, because a long step onto a snapping latch stalled the transient
+
 .control
 set num_threads=1
 set xtrtol=7
 save i(vdda) v(ready) v(vddd)
-tran 500n 330u
+tran 500n 330u 0 100n
 let half = v(vddd)[0]/2
 let t_ready = -1
 meas tran t_ready when v(ready)=$&half rise=1

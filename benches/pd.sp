@@ -25,14 +25,19 @@ cwire_start start 0 100f
 .control
 set num_threads=1
 set xtrtol=7
-save i(vdda) i(vddd)
+save i(vdda) i(vddd) i(vpd)
 tran 200n 40u
 meas tran ia avg i(vdda) from=20u to=40u
 meas tran id avg i(vddd) from=20u to=40u
+meas tran ip avg i(vpd) from=20u to=40u
 let vdda_na = -ia*1e9
 let vddd_na = -id*1e9
 echo "vdda_na = $&vdda_na"
 echo "vddd_na = $&vddd_na"
+
+* the gate current of the cells' nmos clamps, drawn from the PD driver
+let pd_pin_na = -ip*1e9
+echo "pd_pin_na = $&pd_pin_na"
 rusage time
 .endc
 .end

@@ -12,12 +12,18 @@
 
 * power-down and header
 * the PD shifter alone sits on the unswitched rail, so the others draw nothing from VDDA while off
-xls_pd PD pd pdb VDDA VDDD VSS lshift
-xheader VDDA vsw pd header
+* Only the header gate and the pdb clamps need the VDDA level. The nmos clamps of the cells take PD itself,
+* so the gate current of their 70 um2, about 0.4 ua when fast and hot, is drawn from the PD driver and not
+* from VDDA. The shifted nets carry names of their own, because ngspice folds case and pd would be PD.
+xls_pd PD pd_analog pdb_analog VDDA VDDD VSS lshift
+xheader VDDA vsw pd_analog header
+cwire_pd PD VSS 500f
+cwire_pd_analog pd_analog VSS 20f
+cwire_pdb pdb_analog VSS 100f
 
 * reference and start-up
-xref vsw VSS pd pdb pb pc la la ref
-xstartup vsw VSS pd pdb pb pc la alive startup
+xref vsw VSS PD pdb_analog pb pc la la ref
+xstartup vsw VSS PD pdb_analog pb pc la alive startup
 cwire_pb pb VSS 200f
 cwire_pc pc VSS 200f
 
@@ -28,7 +34,7 @@ xseq CLK PD alive_d CODE_X0 CODE_X1 CODE_X2 CODE_X3 CODE_X4 CODE_Y0 CODE_Y1 CODE
 + clamp_d boost_d READY VDDD VSS seq
 xls_clamp clamp_d clamp clampb vsw VDDD VSS lshift
 xls_boost boost_d boost boostb vsw VDDD VSS lshift
-xls_start START start startb vsw VDDD VSS lshift
+xls_start START start_analog startb vsw VDDD VSS lshift
 
 * code shifters
 xls_x0 CODE_X0 bx0 bbx0 vsw VDDD VSS lshift
@@ -53,18 +59,18 @@ xls_h3 CODE_HYS3 bh3 bbh3 vsw VDDD VSS lshift
 xls_h4 CODE_HYS4 bh4 bbh4 vsw VDDD VSS lshift
 
 * channel dacs
-xdac_x vsw VSS pb pc bx0 bx1 bx2 bx3 bx4 bbx0 bbx1 bbx2 bbx3 bbx4 pd dx dac5
-xdac_y vsw VSS pb pc by0 by1 by2 by3 by4 bby0 bby1 bby2 bby3 bby4 pd dy dac5
-xdac_pw vsw VSS pb pc bp0 bp1 bp2 bp3 bp4 bbp0 bbp1 bbp2 bbp3 bbp4 pd dp dac5
-xdac_hys vsw VSS pb pc bh0 bh1 bh2 bh3 bh4 bbh0 bbh1 bbh2 bbh3 bbh4 pd dh dac5
+xdac_x vsw VSS pb pc bx0 bx1 bx2 bx3 bx4 bbx0 bbx1 bbx2 bbx3 bbx4 PD dx dac5
+xdac_y vsw VSS pb pc by0 by1 by2 by3 by4 bby0 bby1 bby2 bby3 bby4 PD dy dac5
+xdac_pw vsw VSS pb pc bp0 bp1 bp2 bp3 bp4 bbp0 bbp1 bbp2 bbp3 bbp4 PD dp dac5
+xdac_hys vsw VSS pb pc bh0 bh1 bh2 bh3 bh4 bbh0 bbh1 bbh2 bbh3 bbh4 PD dh dac5
 
 * distribution
 * the Y and PW replica outputs are tied to ground, where they carry no current, because only
 * the X and HYS channels have a replica load
-xdist_x vsw VSS dx pb pc pd lx0 lx1 lx2 lx3 lx4 lx5 lx6 lx7 lxr dist
-xdist_y vsw VSS dy pb pc pd ly0 ly1 ly2 ly3 ly4 ly5 ly6 ly7 VSS dist
-xdist_pw vsw VSS dp pb pc pd lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 VSS dist
-xdist_hys vsw VSS dh pb pc pd lh0 lh1 lh2 lh3 lh4 lh5 lh6 lh7 lhr dist
+xdist_x vsw VSS dx pb pc PD lx0 lx1 lx2 lx3 lx4 lx5 lx6 lx7 lxr dist
+xdist_y vsw VSS dy pb pc PD ly0 ly1 ly2 ly3 ly4 ly5 ly6 ly7 VSS dist
+xdist_pw vsw VSS dp pb pc PD lp0 lp1 lp2 lp3 lp4 lp5 lp6 lp7 VSS dist
+xdist_hys vsw VSS dh pb pc PD lh0 lh1 lh2 lh3 lh4 lh5 lh6 lh7 lhr dist
 
 * line wires to the array edge
 cwire_lx0 lx0 VSS 150f
@@ -103,42 +109,42 @@ cwire_lxr lxr VSS 50f
 cwire_lhr lhr VSS 50f
 
 * column receivers
-xrx_x0 vsw VSS lx0 pb pc clamp clampb boost boostb pd TAP_X0 rx
-xrx_x1 vsw VSS lx1 pb pc clamp clampb boost boostb pd TAP_X1 rx
-xrx_x2 vsw VSS lx2 pb pc clamp clampb boost boostb pd TAP_X2 rx
-xrx_x3 vsw VSS lx3 pb pc clamp clampb boost boostb pd TAP_X3 rx
-xrx_x4 vsw VSS lx4 pb pc clamp clampb boost boostb pd TAP_X4 rx
-xrx_x5 vsw VSS lx5 pb pc clamp clampb boost boostb pd TAP_X5 rx
-xrx_x6 vsw VSS lx6 pb pc clamp clampb boost boostb pd TAP_X6 rx
-xrx_x7 vsw VSS lx7 pb pc clamp clampb boost boostb pd TAP_X7 rx
-xrx_y0 vsw VSS ly0 pb pc clamp clampb boost boostb pd TAP_Y0 rx
-xrx_y1 vsw VSS ly1 pb pc clamp clampb boost boostb pd TAP_Y1 rx
-xrx_y2 vsw VSS ly2 pb pc clamp clampb boost boostb pd TAP_Y2 rx
-xrx_y3 vsw VSS ly3 pb pc clamp clampb boost boostb pd TAP_Y3 rx
-xrx_y4 vsw VSS ly4 pb pc clamp clampb boost boostb pd TAP_Y4 rx
-xrx_y5 vsw VSS ly5 pb pc clamp clampb boost boostb pd TAP_Y5 rx
-xrx_y6 vsw VSS ly6 pb pc clamp clampb boost boostb pd TAP_Y6 rx
-xrx_y7 vsw VSS ly7 pb pc clamp clampb boost boostb pd TAP_Y7 rx
-xrx_p0 vsw VSS lp0 pb pc clamp clampb boost boostb pd TAP_PW0 rx
-xrx_p1 vsw VSS lp1 pb pc clamp clampb boost boostb pd TAP_PW1 rx
-xrx_p2 vsw VSS lp2 pb pc clamp clampb boost boostb pd TAP_PW2 rx
-xrx_p3 vsw VSS lp3 pb pc clamp clampb boost boostb pd TAP_PW3 rx
-xrx_p4 vsw VSS lp4 pb pc clamp clampb boost boostb pd TAP_PW4 rx
-xrx_p5 vsw VSS lp5 pb pc clamp clampb boost boostb pd TAP_PW5 rx
-xrx_p6 vsw VSS lp6 pb pc clamp clampb boost boostb pd TAP_PW6 rx
-xrx_p7 vsw VSS lp7 pb pc clamp clampb boost boostb pd TAP_PW7 rx
-xrx_h0 vsw VSS lh0 pb pc clamp clampb boost boostb pd TAP_HYS0 rx
-xrx_h1 vsw VSS lh1 pb pc clamp clampb boost boostb pd TAP_HYS1 rx
-xrx_h2 vsw VSS lh2 pb pc clamp clampb boost boostb pd TAP_HYS2 rx
-xrx_h3 vsw VSS lh3 pb pc clamp clampb boost boostb pd TAP_HYS3 rx
-xrx_h4 vsw VSS lh4 pb pc clamp clampb boost boostb pd TAP_HYS4 rx
-xrx_h5 vsw VSS lh5 pb pc clamp clampb boost boostb pd TAP_HYS5 rx
-xrx_h6 vsw VSS lh6 pb pc clamp clampb boost boostb pd TAP_HYS6 rx
-xrx_h7 vsw VSS lh7 pb pc clamp clampb boost boostb pd TAP_HYS7 rx
+xrx_x0 vsw VSS lx0 pb pc clamp clampb boost boostb PD TAP_X0 rx
+xrx_x1 vsw VSS lx1 pb pc clamp clampb boost boostb PD TAP_X1 rx
+xrx_x2 vsw VSS lx2 pb pc clamp clampb boost boostb PD TAP_X2 rx
+xrx_x3 vsw VSS lx3 pb pc clamp clampb boost boostb PD TAP_X3 rx
+xrx_x4 vsw VSS lx4 pb pc clamp clampb boost boostb PD TAP_X4 rx
+xrx_x5 vsw VSS lx5 pb pc clamp clampb boost boostb PD TAP_X5 rx
+xrx_x6 vsw VSS lx6 pb pc clamp clampb boost boostb PD TAP_X6 rx
+xrx_x7 vsw VSS lx7 pb pc clamp clampb boost boostb PD TAP_X7 rx
+xrx_y0 vsw VSS ly0 pb pc clamp clampb boost boostb PD TAP_Y0 rx
+xrx_y1 vsw VSS ly1 pb pc clamp clampb boost boostb PD TAP_Y1 rx
+xrx_y2 vsw VSS ly2 pb pc clamp clampb boost boostb PD TAP_Y2 rx
+xrx_y3 vsw VSS ly3 pb pc clamp clampb boost boostb PD TAP_Y3 rx
+xrx_y4 vsw VSS ly4 pb pc clamp clampb boost boostb PD TAP_Y4 rx
+xrx_y5 vsw VSS ly5 pb pc clamp clampb boost boostb PD TAP_Y5 rx
+xrx_y6 vsw VSS ly6 pb pc clamp clampb boost boostb PD TAP_Y6 rx
+xrx_y7 vsw VSS ly7 pb pc clamp clampb boost boostb PD TAP_Y7 rx
+xrx_p0 vsw VSS lp0 pb pc clamp clampb boost boostb PD TAP_PW0 rx
+xrx_p1 vsw VSS lp1 pb pc clamp clampb boost boostb PD TAP_PW1 rx
+xrx_p2 vsw VSS lp2 pb pc clamp clampb boost boostb PD TAP_PW2 rx
+xrx_p3 vsw VSS lp3 pb pc clamp clampb boost boostb PD TAP_PW3 rx
+xrx_p4 vsw VSS lp4 pb pc clamp clampb boost boostb PD TAP_PW4 rx
+xrx_p5 vsw VSS lp5 pb pc clamp clampb boost boostb PD TAP_PW5 rx
+xrx_p6 vsw VSS lp6 pb pc clamp clampb boost boostb PD TAP_PW6 rx
+xrx_p7 vsw VSS lp7 pb pc clamp clampb boost boostb PD TAP_PW7 rx
+xrx_h0 vsw VSS lh0 pb pc clamp clampb boost boostb PD TAP_HYS0 rx
+xrx_h1 vsw VSS lh1 pb pc clamp clampb boost boostb PD TAP_HYS1 rx
+xrx_h2 vsw VSS lh2 pb pc clamp clampb boost boostb PD TAP_HYS2 rx
+xrx_h3 vsw VSS lh3 pb pc clamp clampb boost boostb PD TAP_HYS3 rx
+xrx_h4 vsw VSS lh4 pb pc clamp clampb boost boostb PD TAP_HYS4 rx
+xrx_h5 vsw VSS lh5 pb pc clamp clampb boost boostb PD TAP_HYS5 rx
+xrx_h6 vsw VSS lh6 pb pc clamp clampb boost boostb PD TAP_HYS6 rx
+xrx_h7 vsw VSS lh7 pb pc clamp clampb boost boostb PD TAP_HYS7 rx
 
 * replica receivers
-xrx_xr vsw VSS lxr pb pc clamp clampb boost boostb pd tap_xr rx
-xrx_hr vsw VSS lhr pb pc clamp clampb boost boostb pd tap_hr rx
+xrx_xr vsw VSS lxr pb pc clamp clampb boost boostb PD tap_xr rx
+xrx_hr vsw VSS lhr pb pc clamp clampb boost boostb PD tap_hr rx
 
 * swing and replica pixel
 xswing vsw VSS pb pc VTOP VBOT swing

@@ -10,7 +10,7 @@ xmkoff kickb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd
 * kickb latched to the rail once past mid-supply
 * without it kickb settles where the injector's off current equals the units, and the injector then feeds about
 * a unit into pc when fast and hot.
-xmkl kickb kick vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weaker than xmkr in power-down
+xmkl kickb kick vdd vdd sg13_lv_pmos w=0.15u l=6u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weaker than xmkr in power-down, and long so that the latch snaps over a few us
 
 * injector
 * a pmos pull-down on pc stops by itself near its threshold, and once off its gate sits above pc, so it leaks nothing into the diode leg.

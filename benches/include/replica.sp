@@ -2,10 +2,11 @@
 vdda vdda 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rpd pd_src pd 1k
-cwire_pd pd 0 100f
+* pd and pdb carry the wire of the macro, where they run past every receiver
+cwire_pd pd 0 500f
 vpdb pdb_src 0 pwl(0 0 5u 0 5.005u {vdd})
 rpdb pdb_src pdb 1k
-cwire_pdb pdb 0 100f
+cwire_pdb pdb 0 500f
 vclamp clamp_src 0 pwl(0 {vdd} 100u {vdd} 100.005u 0)
 rclamp clamp_src clamp 1k
 cwire_clamp clamp 0 100f

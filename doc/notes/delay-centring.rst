@@ -1,16 +1,63 @@
 Centring the delay on the whole macro
 =====================================
 
-C_D (cap_cmim, 26.95 x 26.95 um) was centred in the delay bench, where the replica chain runs with its
-control signals from ideal sources. With the boost units' cascodes removed (doc/notes/boost-release.rst)
-the delay bench gives 100.07 us at tt, but the whole-macro wake bench gives 98.52 us, 1.5% short of its
-typical band of 99 to 101 us. The whole-macro columns still creep upward by about 1.5% over the last
-100 us of that run, which points to a reference or bias node that has not settled when START falls.
+C_D (cap_cmim) was first centred in the delay bench, where the replica chain runs with its control
+signals from ideal sources through 1 kohm. At 26.95 x 26.95 um the delay bench gave 100.07 us at tt, but
+the whole-macro wake bench gave 98.52 us, 1.5% short of its typical band of 99 to 101 us.
 
-Scaling C_D to 27.15 x 27.15 um, for 100.0 us, was tried. With it the delay, hys, wake and iq benches at tt
-all stopped on a time step 14 us after PD fell (node pd in the delay and hys benches, no node named in the
-whole-macro benches), in the start-up transient, which the capacitor does not take part in. C_D was
-returned to 26.95 um, and main_typical stays open in ``signoff/pending`` at 98.52 us.
+Cause
+-----
 
-The slow settling is the cause to remove first. The stalls are the second problem: they move with any
-change of the netlist, so every change of a cell must be followed by a run of each whole-macro bench.
+A wake run at tt with probes on the replica chain (schematic) shows that every current of the macro runs
+about 3% above the delay bench. The reference's PMOS gate sits 0.9 mV further below the switched rail,
+the replica tap 0.6 to 1 mV higher, and C_D discharges 3.1% faster between the same levels, while the
+swing is within 0.3%. The same run without the sequencer (its CLAMP and BOOST from sources through the
+level shifters) gave 98.52 us as well.
+
+Scratch variants of the delay bench, each adding one part of the macro, all stayed within 0.3% of the
+delay bench:
+
+=================================================================== ==========
+Variant of the delay bench (tt, schematic)                          delay
+=================================================================== ==========
+as committed at 26.95 um                                            100.07 us
+Y and PW DACs and distribution blocks on PB and PC                  100.02 us
+X and HYS lines into 16 receivers with their column loads           100.13 us
+CLAMP and BOOST through level shifters, 34 more receivers           100.13 us
+PD and START through level shifters, DLY_OUT shifter as load        100.02 us
+the macro's timing (PD at 10 us, CLAMP 120 us, BOOST 180 us)        100.35 us
+=================================================================== ==========
+
+The part of the macro that raises its currents has not been found.
+
+Centring
+--------
+
+The whole macro is the product, so C_D is centred on the wake bench. At 27.15 x 27.15 um, 1.49% more
+area, the delay bench gives 101.45 us at tt, but the wake bench, after the fixes of the power-down net
+(doc/notes/net-names.rst) and the kick latch below, gives 98.98 us, still short of 99 us.
+
+====================================== ============= ============ ======================
+C_D                                    delay bench   wake bench   note
+====================================== ============= ============ ======================
+26.95 um                               100.07 us     98.52 us
+27.15 um, with the two fixes           101.45 us     98.98 us
+====================================== ============= ============ ======================
+
+Both are schematic runs at tt.
+
+With that capacitor the first delay bench at tt stopped on a time step 14 us after PD fell, as the
+start-up's kick latch snapped (node pd named). The latch's pull-up xmkl is now 0.15/6 um instead of
+0.15/2 um, so that it snaps over a few microseconds, and the power-down nets of the replica benches carry
+the 500 fF of wire that the macro's PD net has. The delay bench at fast_hot stopped at its trip with the
+longer xmkl alone and ran through with the wire added.
+
+Side effects of the longer kick pull-up
+---------------------------------------
+
+The operating point of the wake bench at slow_cold, taken in power-down, already failed gmin and source
+stepping and was found by the transient fallback. With xmkl at 0.15/6 um that fallback no longer
+finishes, so the wake bench gives no figure at slow_cold. With xmkl at 0.15/2 um and C_D at 27.15 um the
+delay bench stopped on a time step at fast_hot (359 us), which would leave delay_supply unmeasured, so
+the longer device stays. The dnl bench's first point at slow_cold needed 500 Newton iterations with it
+(``.option itl1=500 itl2=500``) and then gives 0.049 LSB.
