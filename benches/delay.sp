@@ -8,6 +8,9 @@ replica delay at X code 16
 
 .include $ROOT/benches/include/replica.sp
 
+* Steps are capped at 20 ns. At fast_hot a 100 ns step onto the trigger's snap made the resistors'
+* Newton iterates diverge, and the time step then shrank to nothing.
+
 .control
 set num_threads=1
 save v(startb) v(out) v(vc) v(vdda)
@@ -18,7 +21,7 @@ let d2 = -1
 let t_end = -1
 let vc_a = -1
 let vc_b = -1
-tran 100n 560u
+tran 100n 560u 0 20n
 let half = v(vdda)[0]/2
 meas tran d1 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
 meas tran d2 trig v(startb) val=$&half rise=2 td=255u targ v(out) val=$&half rise=1 td=411u
@@ -53,7 +56,7 @@ rusage time
 foreach supply 1.08 1.2 1.32
   alterparam vdd = $supply
   reset
-  tran 100n 430u
+  tran 100n 430u 0 20n
   let ds = -1
   let half = $supply/2
   meas tran ds trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u

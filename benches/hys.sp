@@ -8,18 +8,21 @@ replica delay at X code 16 against HYS codes 0 and 31
 
 .include $ROOT/benches/include/replica.sp
 
+* Steps are capped at 20 ns. At fast_hot a 100 ns step onto the trigger's snap made the resistors'
+* Newton iterates diverge, and the time step then shrank to nothing.
+
 .control
 set num_threads=1
 save v(startb) v(out) v(vdda)
 let d16 = -1
 let dh0 = -1
 let dh31 = -1
-tran 100n 430u
+tran 100n 430u 0 20n
 let half = v(vdda)[0]/2
 meas tran d16 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
 alterparam hys4 = 0
 reset
-tran 100n 430u
+tran 100n 430u 0 20n
 let half = v(vdda)[0]/2
 let dh0 = -1
 meas tran dh0 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
@@ -29,7 +32,7 @@ alterparam hys2 = 1
 alterparam hys1 = 1
 alterparam hys0 = 1
 reset
-tran 100n 430u
+tran 100n 430u 0 20n
 let half = v(vdda)[0]/2
 let dh31 = -1
 meas tran dh31 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u

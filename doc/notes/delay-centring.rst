@@ -34,14 +34,16 @@ Centring
 --------
 
 The whole macro is the product, so C_D is centred on the wake bench. At 27.15 x 27.15 um, 1.49% more
-area, the delay bench gives 101.45 us at tt, but the wake bench, after the fixes of the power-down net
-(doc/notes/net-names.rst) and the kick latch below, gives 98.98 us, still short of 99 us.
+area, the delay bench gave 101.45 us at tt, but the wake bench, after the fixes of the power-down net
+(doc/notes/net-names.rst) and the kick latch below, gave 98.98 us, still short of 99 us. C_D is now
+27.29 x 27.29 um, and the wake bench gives 99.93 us.
 
 ====================================== ============= ============ ======================
 C_D                                    delay bench   wake bench   note
 ====================================== ============= ============ ======================
 26.95 um                               100.07 us     98.52 us
 27.15 um, with the two fixes           101.45 us     98.98 us
+27.29 um, steps capped at 20 ns        102.42 us     99.93 us
 ====================================== ============= ============ ======================
 
 Both are schematic runs at tt.
@@ -59,5 +61,7 @@ The operating point of the wake bench at slow_cold, taken in power-down, already
 stepping and was found by the transient fallback. With xmkl at 0.15/6 um that fallback no longer
 finishes, so the wake bench gives no figure at slow_cold. With xmkl at 0.15/2 um and C_D at 27.15 um the
 delay bench stopped on a time step at fast_hot (359 us), which would leave delay_supply unmeasured, so
-the longer device stays. The dnl bench's first point at slow_cold needed 500 Newton iterations with it
+the longer device stays. At 27.29 um the delay bench stopped at fast_hot on its trip (313 us) with the
+resistors' Newton iterates diverging, as in the ramp bench (doc/notes/ramp-stall.rst), and ran through
+once the delay and hys benches capped their steps at 20 ns. The dnl bench's first point at slow_cold needed 500 Newton iterations with it
 (``.option itl1=500 itl2=500``) and then gives 0.049 LSB.
