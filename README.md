@@ -30,41 +30,47 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
-Figures are from the schematic (transistor level, no layout extracted), from the CI run of this revision on
-a clean clone (`bash .ci/run`, SIGNOFF OPEN, about 62 minutes on 8 cores), unless a cell says otherwise. Unmet rows stand in `signoff/pending` with their reasons, which CI prints.
+Figures are from the schematic (transistor level, no layout extracted). Unless a cell says otherwise they
+come from the CI run of revision 25b3db5 on a clean clone (`bash .ci/run`, exit 0, SIGNOFF OPEN for both
+configurations, faults PASS, about 70 minutes on 8 cores). The final revision differs from it only in C_D
+(27.29 against 27.15 um) and in a 20 ns step cap of the delay and hys benches, so the rows marked † come
+from `signoff sim` runs of the final revision at the same corners. Unmet rows stand in `signoff/pending`
+with their reasons, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| delay_spread | delay.delay_us | 65.65 to 133.65 us | 100.07 | 130.1 | 52.1 **unmet** |
-| delay_supply | delay.supply_shift_pct | at most 5 % | 0.74 | 2.14 | 4.62 |
-| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.043 | **not measured** (dc walk loses the reference below code 0.47) | 0.166 |
+| delay_spread † | delay.delay_us | 65.65 to 133.65 us | 102.42 | 133.12 | 53.23 **unmet** |
+| delay_supply † | delay.supply_shift_pct | at most 5 % | 0.73 | 2.13 | 4.61 |
+| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.043 | 0.049 | 0.165 |
 | tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 4.16 **unmet** | not judged here | not judged here |
-| settle_wake | wake.settle_us | at most 300 us | **not measured**: record end still moves 1.5% in 100 us; columns 5.3% low at 300 us | **not measured** (5.6% in the last 100 us) | **not measured** (0.75% in the last 100 us) |
-| ready_wake | wake.ready_margin_us | at least 0 us | **not measured**, READY at 299.5 us with columns 5% low | **not measured** | **not measured** |
-| main_typical | wake.delay_us | 99 to 101 us | 98.52 **unmet** | not judged here | not judged here |
-| main_corners | wake.delay_us | 65.65 to 133.65 us | 98.52 | 129.8 | 58.2 **unmet** |
-| settle_ramp | ramp.settle_us | at most 300 us | **not measured**, time step stalls at 463 us (an earlier run gave 0) | **not measured**, stalls at 1.01 ms | 28 |
-| ready_ramp | ramp.ready_margin_us | at least 0 us | **not measured** (an earlier run gave -23.5 **unmet**) | **not measured** | -246.5 **unmet** |
-| pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 5.51 |
-| pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 5.51 **unmet** |
-| quiescent | iq.vdda_ua | at most 0.5 uA | 0.471 | not judged here | not judged here |
+| settle_wake | wake.settle_us | at most 300 us | **not measured**: the record end still moves 1.55% in 100 us | **not measured**: no operating point in power-down | **not measured**: record end not flat |
+| ready_wake | wake.ready_margin_us | at least 0 us | **not measured** | **not measured** | **not measured** |
+| main_typical † | wake.delay_us | 99 to 101 us | 99.93 | not judged here | not judged here |
+| main_corners | wake.delay_us | 65.65 to 133.65 us | 99.93 † | **not measured**: no operating point in power-down | 58.09 **unmet** (C_D 27.15 um) |
+| settle_ramp | ramp.settle_us | at most 300 us | 70.6 | **not measured**: the record end moves 5.95% in 100 us | 27.9 |
+| ready_ramp | ramp.ready_margin_us | at least 0 us | -116.1 **unmet** | **not measured** | -246.4 **unmet** |
+| pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 0.70 |
+| pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 0.70 |
+| quiescent † | iq.vdda_ua | at most 0.5 uA | 0.471 | not judged here | not judged here |
 | stability | stab.pm_deg | at least 45 deg | 180 (loop gain 0.59) | 180 (0.59) | 180 (0.59) |
 | startup_wake | start.wake_pct | 95 to 105 % | 102.3 | 102.9 | 100.7 |
-| startup_ramp | start.ramp_pct | 95 to 105 % | 100.05 | 98.3 | 100.0 |
+| startup_ramp | start.ramp_pct | 95 to 105 % | 100.04 | 98.2 | 100.0 |
 | model_delay | model.delay_error_pct | at most 5 % | model not built | model not built | model not built |
 | jitter_stretch | model.jitter_pct | at most 0.5 % (stretch) | model not built | model not built | model not built |
 | logic_bench, logic_reset | seq.failures, seq.reset_unknowns | 0 | bench not built | | |
 | flow_setup, flow_hold, flow_route | flow.* | 0 ns slack, 0 violations | flow not built | | |
-| hys_shift (project row) | hys.hys_shift_pct | at most 1 % | 1.90 **unmet** | 0.017 | **not measured**, time step stalls |
+| hys_shift † (project row) | hys.hys_shift_pct | at most 1 % | 1.90 **unmet** | 0.017 | 2.57 **unmet** |
 | core_wake (drawn core) | core.wake_pct | 95 to 105 % | core not drawn | | |
 
-The start bench takes its final current from a copy started in its conducting state, so a reference that
-never starts prints a share near zero. The planted fault `tests/faults/startup_injector_drain.patch` (the
-start-up injector's drain on VDD) gives wake_pct of 0.31, 0.24 and 3.12% at the three corners and fails
-startup_wake. The reference unit is 622, 469 and 862 pA at tt, slow_cold and fast_hot, V_R/U_T is 0.692 at
-tt and within 0.74% of it at the other corners, and the reference with its start-up draws 101 nA at tt (start
-bench figures from `signoff sim` runs). In the ramp at fast_hot the count starts while the supply is still
-rising, so READY rises before the ramp ends and about 250 us before the last column settles.
+The delay bench runs the replica chain alone and reads 2.5% longer than the whole macro, whose currents run
+about 3% higher for a reason not yet found (doc/notes/delay-centring.rst), so C_D is centred on the
+whole-macro wake bench. In power-down at fast_hot the NMOS clamps of the cells draw 531 nA of gate current
+from the PD driver (`pd_pin_na`), which the pd bench prints apart from VDDA and VDDD (917 nA of logic
+leakage). The start bench takes its final current from a copy started in its conducting state, so a
+reference that never starts prints a share near zero, and the planted fault
+`tests/faults/startup_injector_drain.patch` (the start-up injector's drain on VDD) fails startup_wake. In the
+ramp the count starts once ALIVE rises while the supply is still rising, so READY comes before the ramp ends
+and before the columns settle.
 
 ## Design
 
@@ -80,7 +86,7 @@ kept in doc/design_review.rst. Design failures and their fixes are in doc/notes/
 The whole-macro benches (wake, ramp, pd, iq) run the sequencer as its synthesised gate netlist in Icarus
 through XSPICE d_cosim, because at transistor level the 1 MHz clock costs about 22 s of CPU for each
 simulated microsecond of the whole macro. Even so, each 1 MHz clock edge costs about 25 time points of the
-whole macro, and a wake run takes 25 to 35 minutes and a ramp run about 45 minutes a corner
+whole macro, and a wake run takes 23 to 47 minutes and a ramp run about 63 minutes a corner
 (doc/notes/sequencer-cpu-time.rst), so CI takes about an hour. A whole-macro run with the transistor-level
 sequencer stays open in signoff/pending.
 
