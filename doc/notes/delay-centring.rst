@@ -46,9 +46,9 @@ C_D                                    delay bench   wake bench   note
 27.29 um, steps capped at 20 ns        102.42 us     99.93 us
 ====================================== ============= ============ ======================
 
-Both are schematic runs at tt.
+All are schematic runs at tt.
 
-With that capacitor the first delay bench at tt stopped on a time step 14 us after PD fell, as the
+At 27.15 um the first delay bench at tt stopped on a time step 14 us after PD fell, as the
 start-up's kick latch snapped (node pd named). The latch's pull-up xmkl is now 0.15/6 um instead of
 0.15/2 um, so that it snaps over a few microseconds, and the power-down nets of the replica benches carry
 the 500 fF of wire that the macro's PD net has. The delay bench at fast_hot stopped at its trip with the
@@ -63,5 +63,5 @@ finishes, so the wake bench gives no figure at slow_cold. With xmkl at 0.15/2 um
 delay bench stopped on a time step at fast_hot (359 us), which would leave delay_supply unmeasured, so
 the longer device stays. At 27.29 um the delay bench stopped at fast_hot on its trip (313 us) with the
 resistors' Newton iterates diverging, as in the ramp bench (doc/notes/ramp-stall.rst), and ran through
-once the delay and hys benches capped their steps at 20 ns. The dnl bench's first point at slow_cold needed 500 Newton iterations with it
-(``.option itl1=500 itl2=500``) and then gives 0.049 LSB.
+once the delay and hys benches capped their steps at 20 ns. The dnl bench's first point at slow_cold
+needed 500 Newton iterations with the longer xmkl (``.option itl1=500 itl2=500``) and then gives 0.049 LSB.
