@@ -7,18 +7,20 @@ whole macro held in power-down
 * KLU, and the default truncation tolerance that XSPICE would lower to 1 for the bridges
 .option klu
 
-* supplies and inputs through 1 kohm with 5 ns edges and 100 fF of wire
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vpd pd_src 0 {vddd}
+* zero-state start with PD high throughout, so no operating point of the power-down state is needed
+vdda vdda 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+
+* inputs through 1 kohm and 100 fF of wire
+vpd pd_src 0 pwl(0 0 10u {vddd})
 rpd pd_src pd 1k
 cwire_pd pd 0 100f
-vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
-rclk clk_src clk 1k
-cwire_clk clk 0 100f
-vstart start_src 0 pwl(0 0 310u 0 310.005u {vddd} 320u {vddd} 320.005u 0)
-rstart start_src start 1k
+rstart 0 start 1k
 cwire_start start 0 100f
+
+* the sequencer's 1 MHz clock is a digital source inside its wrapper, so CLK is only held low here
+rclk 0 clk 1k
+cwire_clk clk 0 100f
 
 .include $ROOT/benches/include/macro.sp
 
@@ -26,10 +28,10 @@ cwire_start start 0 100f
 set num_threads=1
 set xtrtol=7
 save i(vdda) i(vddd) i(vpd)
-tran 200n 40u
-meas tran ia avg i(vdda) from=20u to=40u
-meas tran id avg i(vddd) from=20u to=40u
-meas tran ip avg i(vpd) from=20u to=40u
+tran 200n 60u uic
+meas tran ia avg i(vdda) from=40u to=60u
+meas tran id avg i(vddd) from=40u to=60u
+meas tran ip avg i(vpd) from=40u to=60u
 let vdda_na = -ia*1e9
 let vddd_na = -id*1e9
 echo "vdda_na = $&vdda_na"

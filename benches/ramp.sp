@@ -13,12 +13,9 @@ vddd vddd 0 pwl(0 0 1m {vddd})
 rpd 0 pd 1k
 cwire_pd pd 0 100f
 
-* clock through 1 kohm with 5 ns edges, its amplitude following VDDD as a clock buffer on that rail would
-* The sequencer's inputs switch at half the final VDDD, so a clock below that level is never seen, and
-* the clock starts once VDDD reaches it at 500 us. The edges before would cost CPU time and change nothing.
-vclkunit clkunit 0 pulse(0 1 500.5u 5n 5n 495n 1u)
-bclk clk_src 0 v=v(vddd)*v(clkunit)
-rclk clk_src clk 1k
+* the sequencer's 1 MHz clock is a digital source inside its wrapper, which starts it once VDDD passes the
+* inputs' threshold, so CLK is only held low here
+rclk 0 clk 1k
 cwire_clk clk 0 100f
 rstart 0 start 1k
 cwire_start start 0 100f
@@ -33,7 +30,7 @@ cwire_start start 0 100f
 set num_threads=1
 set xtrtol=7
 save v(ready) i(v.xcol_x0.vmeter) i(v.xcol_x1.vmeter) i(v.xcol_x2.vmeter) i(v.xcol_x3.vmeter) i(v.xcol_x4.vmeter) i(v.xcol_x5.vmeter) i(v.xcol_x6.vmeter) i(v.xcol_x7.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_y1.vmeter) i(v.xcol_y2.vmeter) i(v.xcol_y3.vmeter) i(v.xcol_y4.vmeter) i(v.xcol_y5.vmeter) i(v.xcol_y6.vmeter) i(v.xcol_y7.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_p1.vmeter) i(v.xcol_p2.vmeter) i(v.xcol_p3.vmeter) i(v.xcol_p4.vmeter) i(v.xcol_p5.vmeter) i(v.xcol_p6.vmeter) i(v.xcol_p7.vmeter) i(v.xcol_h0.vmeter) i(v.xcol_h1.vmeter) i(v.xcol_h2.vmeter) i(v.xcol_h3.vmeter) i(v.xcol_h4.vmeter) i(v.xcol_h5.vmeter) i(v.xcol_h6.vmeter) i(v.xcol_h7.vmeter)
-tran 500n 1.4m 0 100n
+tran 500n 1.4m 0 100n uic
 wrdata ramp.dat v(ready) i(v.xcol_x0.vmeter) i(v.xcol_x1.vmeter) i(v.xcol_x2.vmeter) i(v.xcol_x3.vmeter) i(v.xcol_x4.vmeter) i(v.xcol_x5.vmeter) i(v.xcol_x6.vmeter) i(v.xcol_x7.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_y1.vmeter) i(v.xcol_y2.vmeter) i(v.xcol_y3.vmeter) i(v.xcol_y4.vmeter) i(v.xcol_y5.vmeter) i(v.xcol_y6.vmeter) i(v.xcol_y7.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_p1.vmeter) i(v.xcol_p2.vmeter) i(v.xcol_p3.vmeter) i(v.xcol_p4.vmeter) i(v.xcol_p5.vmeter) i(v.xcol_p6.vmeter) i(v.xcol_p7.vmeter) i(v.xcol_h0.vmeter) i(v.xcol_h1.vmeter) i(v.xcol_h2.vmeter) i(v.xcol_h3.vmeter) i(v.xcol_h4.vmeter) i(v.xcol_h5.vmeter) i(v.xcol_h6.vmeter) i(v.xcol_h7.vmeter)
 rusage time
 .endc

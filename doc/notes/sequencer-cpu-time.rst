@@ -90,3 +90,36 @@ trtol 7, and starts the clock at 500 us, where VDDD reaches the sequencer's inpu
 time, and 2,739 s at tt. That is about 45 minutes a corner, against the 20 minutes that the plan allowed
 and the 30 minutes that CI aims at for the whole run, so the bench is given 75 minutes and sets the length
 of CI. These runs were made with the cascoded boost units that ``doc/notes/boost-release.rst`` describes.
+
+Digital clock
+-------------
+
+The analog pulse clock was the last large cost. Every corner of a PULSE source is a breakpoint, so each
+edge restarted the time step whether or not anything read the clock. The co-simulation wrapper
+(``rtl/seq_cosim.sp.in``) now makes the 1 MHz clock itself, as a d_osc source gated by a d_and with VDD
+above the inputs' threshold, so it starts on a supply ramp as a clock buffer on VDDD would. The CLK pin of
+the macro is read by nothing in that model, and the whole-macro benches hold it low through 1 kohm with no
+source. This is the one exception to the rule that inputs enter through 1 kohm with 5 ns edges, and
+``benches/seqtran.sp`` keeps the transistor-level sequencer with its analog clock.
+
+The same benches now start from the zero state with ``uic``. Wake and iq ramp both supplies from 0 in
+10 us with PD high and drop PD 20 us later, pd ramps them with PD high throughout, and ramp keeps its 1 ms
+ramp with PD low, so no bench needs an operating point of the power-down state.
+
+Runs through ``signoff sim``, one ngspice thread each, with up to eight runs sharing the eight cores. The
+analog clock figures are the CI runs of revision 25b3db5.
+
+=====================  =================================  ======================================
+Bench and corner       analog clock, DC start             d_osc clock, zero-state start
+=====================  =================================  ======================================
+wake, tt               49,101 points, about 27 min        6,769 points, 266 s
+wake, slow_cold        no operating point                 6,669 points, 270 s
+wake, fast_hot         about 30 min                       11,301 points, 523 s
+ramp, tt               about 63 min                       14,724 points, 455 s
+ramp, slow_cold        about 63 min                       407 s
+iq, tt                 about 19 min                       4,532 points, 161 s
+=====================  =================================  ======================================
+
+The sequence keeps its timing. In a scratch deck of the wrapper alone with ALIVE rising at 35 us, CLAMP
+fell at 137.0 us, BOOST at 197.0 us and READY rose at 317.0 us, which is N_CLAMP, N_BOOST and N_READY
+cycles after the two synchroniser cycles.
