@@ -3,7 +3,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all rtl sizing test clean main
+.PHONY: all rtl sizing test clean main code1 crossings
 
 all: rtl sizing
 
@@ -31,6 +31,14 @@ clean:
 
 main: rtl
 	signoff sim signoff/silretinabias.toml wake --corner tt
+
+# outside CI, results recorded in doc/crossings.rst and doc/notes/
+code1: rtl
+	signoff sim benches/extra.toml code1 --corner slow_cold --out build/code1
+
+CROSSINGS := fast_hot_low,wcs_ff_cold,bcs_ss_hot
+crossings: rtl
+	signoff sim benches/extra.toml delay start stab dnl pd --corner $(CROSSINGS) --out build/crossings
 
 STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 

@@ -22,6 +22,8 @@ cwire_start start 0 100f
 rclk 0 clk 1k
 cwire_clk clk 0 100f
 
+* code 16 on every channel
+.param code=16
 .include $ROOT/benches/include/macro.sp
 
 .control

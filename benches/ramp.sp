@@ -20,6 +20,8 @@ cwire_clk clk 0 100f
 rstart 0 start 1k
 cwire_start start 0 100f
 
+* code 16 on every channel
+.param code=16
 .include $ROOT/benches/include/macro.sp
 
 * The step is capped at 100 ns. Two latches snap in a few hundred ns during the ramp (the DLY_OUT shifter

@@ -24,6 +24,8 @@ cwire_start start 0 100f
 rclk 0 clk 1k
 cwire_clk clk 0 100f
 
+* code 16 on every channel
+.param code=16
 .include $ROOT/benches/include/macro.sp
 
 * steps capped at 100 ns, as in the ramp bench, because a long step onto a snapping latch stalled the transient

@@ -1,24 +1,38 @@
-* code 16 on every channel
-rcode_x0 0 code_x0 1k
-rcode_x1 0 code_x1 1k
-rcode_x2 0 code_x2 1k
-rcode_x3 0 code_x3 1k
-rcode_x4 vddd code_x4 1k
-rcode_y0 0 code_y0 1k
-rcode_y1 0 code_y1 1k
-rcode_y2 0 code_y2 1k
-rcode_y3 0 code_y3 1k
-rcode_y4 vddd code_y4 1k
-rcode_pw0 0 code_pw0 1k
-rcode_pw1 0 code_pw1 1k
-rcode_pw2 0 code_pw2 1k
-rcode_pw3 0 code_pw3 1k
-rcode_pw4 vddd code_pw4 1k
-rcode_hys0 0 code_hys0 1k
-rcode_hys1 0 code_hys1 1k
-rcode_hys2 0 code_hys2 1k
-rcode_hys3 0 code_hys3 1k
-rcode_hys4 vddd code_hys4 1k
+* every channel at the code that the deck sets with .param code
+* each bit is tied to VDDD or VSS, so the code inputs draw their current from the logic supply
+.param code_bit0={code-2*floor(code/2)} code_bit1={floor(code/2)-2*floor(code/4)}
+.param code_bit2={floor(code/4)-2*floor(code/8)} code_bit3={floor(code/8)-2*floor(code/16)}
+.param code_bit4={floor(code/16)-2*floor(code/32)}
+rcode_high0 vddd code_bit0 {1+1e15*(1-code_bit0)}
+rcode_low0 code_bit0 0 {1+1e15*code_bit0}
+rcode_high1 vddd code_bit1 {1+1e15*(1-code_bit1)}
+rcode_low1 code_bit1 0 {1+1e15*code_bit1}
+rcode_high2 vddd code_bit2 {1+1e15*(1-code_bit2)}
+rcode_low2 code_bit2 0 {1+1e15*code_bit2}
+rcode_high3 vddd code_bit3 {1+1e15*(1-code_bit3)}
+rcode_low3 code_bit3 0 {1+1e15*code_bit3}
+rcode_high4 vddd code_bit4 {1+1e15*(1-code_bit4)}
+rcode_low4 code_bit4 0 {1+1e15*code_bit4}
+rcode_x0 code_bit0 code_x0 1k
+rcode_x1 code_bit1 code_x1 1k
+rcode_x2 code_bit2 code_x2 1k
+rcode_x3 code_bit3 code_x3 1k
+rcode_x4 code_bit4 code_x4 1k
+rcode_y0 code_bit0 code_y0 1k
+rcode_y1 code_bit1 code_y1 1k
+rcode_y2 code_bit2 code_y2 1k
+rcode_y3 code_bit3 code_y3 1k
+rcode_y4 code_bit4 code_y4 1k
+rcode_pw0 code_bit0 code_pw0 1k
+rcode_pw1 code_bit1 code_pw1 1k
+rcode_pw2 code_bit2 code_pw2 1k
+rcode_pw3 code_bit3 code_pw3 1k
+rcode_pw4 code_bit4 code_pw4 1k
+rcode_hys0 code_bit0 code_hys0 1k
+rcode_hys1 code_bit1 code_hys1 1k
+rcode_hys2 code_bit2 code_hys2 1k
+rcode_hys3 code_bit3 code_hys3 1k
+rcode_hys4 code_bit4 code_hys4 1k
 
 * the macro
 xdut vdda vddd 0 pd clk code_x0 code_x1 code_x2 code_x3 code_x4 code_y0 code_y1

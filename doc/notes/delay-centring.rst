@@ -28,7 +28,31 @@ PD and START through level shifters, DLY_OUT shifter as load        100.02 us
 the macro's timing (PD at 10 us, CLAMP 120 us, BOOST 180 us)        100.35 us
 =================================================================== ==========
 
-The part of the macro that raises its currents has not been found.
+None of these parts raised the currents.
+
+The cause was the start of the wake bench, not the macro. That bench took a DC operating point of the
+power-down state, which gmin and source stepping failed to find and the transient fallback settled, and
+its transient began from that state. Started from the zero state instead (both supplies ramped from 0 in
+10 us with PD high, PD falling 20 us later), the same netlist at C_D = 27.29 um gave 103.12 us with the
+sequencer's d_osc clock and 103.13 us with the old analog pulse clock, against 99.93 us from the DC start.
+The clock played no part, and the 3.2% came with the DC start. Which node that start left in a wrong state
+was not traced further, since no bench of the macro uses it any more.
+
+The remaining offset comes from the replica's history before its first delay. In the delay bench the first
+delay after a long idle is longer than the second, and longer the later it starts:
+
+=============================================================== ========== ===========
+Delay bench at C_D = 26.87 um (tt, schematic)                   first      second
+=============================================================== ========== ===========
+DC start, PD at 5 us, first START ends at 260 us                99.525 us  99.469 us
+DC start, PD at 5 us, first START ends at 330 us                99.858 us  99.465 us
+zero-state start on the wake bench's timing, START ends at 340  99.805 us  99.465 us
+wake bench, START ends at 340 us                                100.202 us
+=============================================================== ========== ===========
+
+On the wake bench's timing (supplies from 0 in 10 us, PD at 30 us, CLAMP released at 139 us, BOOST at
+199 us, START from 330 to 340 us) the delay bench reads 0.40% under the wake bench, within the 0.5% that
+the two benches must keep. The delay and hys benches take that timing and start from the zero state.
 
 Centring
 --------
