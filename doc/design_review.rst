@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and after the first circuits. Each finding below is a failing case that
+The plan was reviewed before the first circuits, after them, and after the whole macro first ran. Each finding below is a failing case that
 the reviewers worked by hand or showed in a run, with its severity, the repair in the design, and the row or
 run that covers it. Rows named here are locked rows of ``signoff/silretinabias.limits.toml`` unless they are
 marked as the project's own. A cover that is not built yet names the later work, and its item stands in
@@ -66,6 +66,44 @@ No Failing case                                            Severity  Repair     
    and a start bench with no ALIVE crossing                          bench runs with gear, reltol 1e-5 and KLU, and the         whole-macro stalls in signoff/pending
                                                                      whole-macro benches still stall on a time step in some
                                                                      runs
+== ======================================================= ========= ========================================================== ==========================================
+
+Third review
+------------
+
+The third review read the whole macro as it ran in CI and revision 3 of the plan.
+
+== ======================================================= ========= ========================================================== ==========================================
+No Failing case                                            Severity  Repair                                                     Cover
+== ======================================================= ========= ========================================================== ==========================================
+23 The whole-macro benches spend their time on the analog  serious   the gate-level sequencer takes a d_osc clock inside its    CI's table of simulator time,
+   clock's edges (wake 26 to 30 minutes a corner)                    co-simulation wrapper                                      doc/notes/sequencer-cpu-time.rst
+24 READY rises before the columns settle after a supply    serious   RISING, a supply-rise detector in startup, holds the       settle_ramp, ready_ramp
+   ramp                                                              count below N_CLAMP while VDDA rises
+25 ALIVE takes 103 us at slow_cold                         serious   a faster start-up, ALIVE a coarse flag                     alive_us and the clamp-end share printed
+                                                                                                                                by the start bench (rows of the project's
+                                                                                                                                own)
+26 The boost lands 30% low                                 serious   in rx, see doc/notes/boost-release.rst                     settle_wake, ready_wake, colsettle
+27 No operating point in power-down at slow_cold           serious   the whole-macro benches start from the zero state with     every wake and ramp row at slow_cold
+                                                                     uic
+28 The whole macro runs 3% faster than the replica bench   serious   the DC start of the wake bench was the cause; both benches wake and delay benches at tt,
+                                                                     start from the zero state on one timing                    doc/notes/delay-centring.rst
+29 The trigger trips early at fast_hot                     serious   a gain stage whose threshold sits 4 U_T above its leakage  delay_spread at fast_hot, droop_pct
+30 The delay does not scale as 1/code                      moderate  the model carries the trip latency and offset              model_delay (later work)
+31 The swing's mismatch moves every pixel of a die         moderate  swing devices sized for sigma(dV)/dV of 1% or less         the 30-seed replica delay rows of the
+                                                                                                                                project's own
+32 Power-down current flows into PD and VDDD               moderate  clamp gate area cut, every supply and the PD pin printed   pd bench (vdda_na, vddd_na, pd_pin_na)
+33 RISING on the switched rail would hold every wake for   serious   RISING senses VDDA and its node is held at VSS while PD    release_us printed by the wake bench
+   80 to 150 us                                                      is high
+34 Without a standing bias RISING falls 52 to 120 us late  serious   k units of standing bias against a biased replica; RISING  rising_fall_us (row of the project's own),
+                                                                     only holds the count below N_CLAMP and its bias is off     settle_ramp, ready_ramp
+                                                                     after READY
+35 Centring at 101 us put the delay at the wrong end of    serious   the wake bench is centred at 100.0 us, the delay bench     main_typical, delay_spread
+   the band                                                          within 0.5% of it
+36 ALIVE cannot mean "within 5%"                           serious   ALIVE trips below the settled current at +3 sigma, and     clamp-end share printed by the start
+                                                                     the core's settling is counted within the clamp phase      bench, a 30-seed run in doc/notes/
+37 The bench text contradicted the rows                    moderate  wake and iq drop PD after a zero-state start, pd keeps PD  the benches themselves
+                                                                     high, ramp ramps both supplies with PD low
 == ======================================================= ========= ========================================================== ==========================================
 
 Cases of the second review of the plan
