@@ -46,9 +46,10 @@ end
 * sequence after PD falls at 30 us
 * the reset releases two clock cycles after ALIVE reaches the sequencer, and CLAMP falls N_CLAMP cycles
 * later unless RISING holds the count, so the two figures show whether the wake was held
+* ALIVE is taken at its last rise, because its shifter glitches for a few hundred ns as the header turns on
 let t_alive = -1
 let t_clamp = -1
-meas tran t_alive when v(xdut.alive_d)=$&half rise=1 td=30u
+meas tran t_alive when v(xdut.alive_d)=$&half rise=last td=30u
 meas tran t_clamp when v(xdut.clamp_d)=$&half fall=1 td=30u
 if t_alive > 0 & t_clamp > 0
   let alive_us = (t_alive - 30u)*1e6
