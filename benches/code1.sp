@@ -4,6 +4,7 @@ whole macro at code 1 from power-down to READY and the columns' settling
 .include $ROOT/build/rtl/seq_cosim.sp
 .include $ROOT/cells/silretinabias.sp
 
+* as in the wake bench, whose step settings ran through the clamp release at every corner
 .option klu method=gear reltol=1e-5
 
 * zero-state start, supplies from 0 in 10 us with PD high, PD falling 20 us later
@@ -27,7 +28,7 @@ cwire_clk clk 0 100f
 set num_threads=1
 set xtrtol=7
 save v(ready) i(v.xcol_x0.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_h0.vmeter)
-tran 2u 7m 0 500n uic
+tran 500n 7m 0 100n uic
 wrdata code1.dat v(ready) i(v.xcol_x0.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_h0.vmeter)
 rusage time
 .endc
