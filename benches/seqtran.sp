@@ -11,13 +11,14 @@ Sequencer at transistor level from its synthesised netlist, READY time after ALI
 vddd vddd 0 {vddd}
 vdda vdda 0 {vdd}
 
-* clock at 1 MHz, pd falls at 5 us, alive rises at 10 us
+* clock at 1 MHz, pd falls at 5 us, alive rises at 10 us, the supply has stopped rising
 vclk clk_src 0 pulse(0 {vddd} 0.3u 5n 5n 495n 1u)
 vpd pd_src 0 pwl(0 {vddd} 5u {vddd} 5.005u 0)
 valive alive_src 0 pwl(0 0 10u 0 10.005u {vddd})
 rclk clk_src clk 1k
 rpd pd_src pd 1k
 ralive alive_src alive 1k
+rrising 0 rising 1k
 
 * codes, bit i of code on every channel
 vbit0 bit0_src 0 {vddd*(floor(code/1)-2*floor(code/2))}
@@ -46,7 +47,7 @@ rhys2 bit2_src hys2 1k
 rhys3 bit3_src hys3 1k
 rhys4 bit4_src hys4 1k
 
-xseq clk pd alive x0 x1 x2 x3 x4 y0 y1 y2 y3 y4 pw0 pw1 pw2 pw3 pw4 hys0 hys1 hys2 hys3 hys4
+xseq clk pd alive rising x0 x1 x2 x3 x4 y0 y1 y2 y3 y4 pw0 pw1 pw2 pw3 pw4 hys0 hys1 hys2 hys3 hys4
 + clamp boost ready vddd 0 seq
 
 * clamp and boost drive their level shifters, ready a pad wire

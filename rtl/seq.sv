@@ -8,6 +8,7 @@ module seq #(
     input  logic       clk,
     input  logic       pd,
     input  logic       alive,
+    input  logic       rising,
     input  logic [4:0] code_x,
     input  logic [4:0] code_y,
     input  logic [4:0] code_pw,
@@ -29,6 +30,8 @@ module seq #(
     logic tick;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
+    logic [1:0] rising_sync;
+    logic hold;
 
     assign reset_async = pd | ~alive;
 
@@ -39,6 +42,12 @@ module seq #(
     end
 
     assign reset = ~sync[1];
+
+    // supply-rise synchroniser
+    always_ff @(posedge clk or posedge reset_async) begin
+        if (reset_async) rising_sync <= 2'b00;
+        else rising_sync <= {rising_sync[0], rising};
+    end
 
     // counter clock gate
     assign count_enable = ~reset & ~ready;
@@ -62,6 +71,10 @@ module seq #(
     assign tick = &(prescale | ~mask);
     assign count_next = count + 1'b1;
 
+    // While the supply still rises the count waits one step short of N_CLAMP, so the taps stay
+    // clamped. Once the clamp has released, rising is ignored.
+    assign hold = rising_sync[1] & clamp & (count_next == WIDTH'(N_CLAMP));
+
     // count and outputs
     always_ff @(posedge gated_clk or posedge reset) begin
         if (reset) begin
@@ -72,7 +85,7 @@ module seq #(
             ready <= 1'b0;
         end else begin
             prescale <= prescale + 1'b1;
-            if (tick) begin
+            if (tick & ~hold) begin
                 count <= count_next;
                 if (count_next == WIDTH'(N_CLAMP)) clamp <= 1'b0;
                 if (count_next == WIDTH'(N_BOOST)) boost <= 1'b0;
