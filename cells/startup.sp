@@ -1,4 +1,4 @@
-.subckt startup VDD VSS PD PDB PB PC LA ALIVE
+.subckt startup VDD VSS PD PDB PB PC LA ALIVE VDDA READY RISING
 
 * kick, low while armed
 * kickb holds its level on the capacitor while the rail comes up, so the injector runs on a wake and on a supply ramp alike.
@@ -20,10 +20,16 @@ xminj vss kickb pc vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u 
 xmkin kick kickb vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long against crowbar on the slow kickb edge
 xmkip kick kickb vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
 
-* armed until kickb has left vss
-* a low threshold, so that the detector is released as soon as the core carries current, long before the kick ends.
-xman armed kickb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ strong against xmap
-xmap armed kickb vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak
+* hold timer
+* about eight units of the core current charge primed, so the detector is released a few us after the core
+* conducts and long before the kick ends. primed starts at vss on a wake and on a ramp alike.
+xcprimed primed vss cap_cmim w=2.6u l=2.6u $ 10 ff against the header step through the junction of xmpc
+xmpr primed pd la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ source on la, see xmrd
+xmpc primed pb vdd vdd sg13_lv_pmos w=1.25u l=0.5u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ short, about eight units with one unit of junction
+
+* armed until primed has left vss
+xman armed primed vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ strong against xmap
+xmap armed primed vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak
 
 * levels below the thresholds
 * at the start of a supply ramp every device here is below threshold, and the header lifts the rail by a few
@@ -34,10 +40,11 @@ xcsenseb vdd senseb cap_cmim w=3.65u l=3.65u $ 20 ff
 xcsense sense vss cap_cmim w=3.65u l=3.65u $ 20 ff
 
 * level detector
-* sense is fed by five cascoded replica units at the diode leg's density and sunk by three mirror fingers in series
-* on la, which carry 26/3 units exp(-v_r/u_t). the sink wins by 1.73 with the core off and loses by 1.15 at the
-* operating point, so sense rises once v_r passes about 80% of its value, and only while the replica cascodes have
-* headroom. on a fast and hot ramp the stack is still short of saturation at the trip, which brings it down to about 70%.
+* sense is fed by five cascoded replica units at the diode leg's density and sunk by four mirror fingers in series
+* on la, which carry 6.5 units exp(-v_r/u_t). the sink wins by 1.3 with the core off and loses by 1.54 at the
+* operating point, so sense rises once v_r passes about 40% of its value, and only while the replica cascodes have
+* headroom. the low trip keeps alive below the settled current on a 3 sigma die, and the net unit and a half at the
+* operating point lifts sense within a few us.
 xmru1 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru2 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
 xmru3 ru pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
@@ -50,7 +57,8 @@ xmrc4 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3
 xmrc5 sense pc ru vdd sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit cascode
 xmrs1 sense la sk1 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
 xmrs2 sk1 la sk2 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
-xmrs3 sk2 la vss vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
+xmrs3 sk2 la sk3 vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
+xmrs4 sk3 la vss vss sg13_lv_nmos w=0.5u l=40u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ mirror finger
 
 * resets of sense
 * an off lv nmos leaks 1 to 3 na when fast and hot whatever its length, more than a unit. with their sources on la,
@@ -61,7 +69,7 @@ xmrk sense armed la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd
 
 * bypass of the replica cascodes once sense trips
 * sense then rests near the rail, and the inverter draws no crowbar current.
-xmfb sense senseb ru vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, a fast snap of sense stalled the timestep
+xmfb sense senseb ru vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ long, a fast snap of sense stalled the timestep
 
 * alive = sense and not pd
 xmi1n senseb sense vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ small gate, the gate current of a 0.15/2 held sense 0.3 v below the rail when fast and hot
@@ -70,6 +78,90 @@ xmo1n alive senseb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u 
 xmo2n alive pd vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ nor
 xmo1p nor1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=2.4u pd=2.4u $ series pair, twice the width
 xmo2p alive senseb nor1 vdd sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=2.4u pd=2.4u $ same
+
+* supply-rise detector
+* vdda drives a stacked nmos diode through xcrise, on top of 28 units of standing bias. a copy of the diode is
+* compared on cmp with 29 units, so rising is high while c*dvdda/dt exceeds one unit (0.42 mv/us at tt), and
+* falls about c*n*u_t/(28 units) after the ramp. the top devices give the copy the diode's own vds, because
+* the lv nmos moves by about 5% per 100 mv of vds even at l=20u.
+xcrise vdda rise cap_cmim w=31.6u l=31.6u $ 1.5 pf, one unit at 0.42 mv/us
+* rise is held at vss in power-down by a stack rather than through la, because with the bias off after ready
+* rise sits below la and a reset to la would draw a few na out of the reference when fast and hot.
+xmrh1 rise pd rh vss sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ stacked against the off leakage
+xmrh2 rh pd vss vss sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
+xmrdi rise rise vss vss sg13_lv_nmos w=1.5u l=15u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ 150 na/sq at tt, gate area kept small against the fall time
+xmrdt top top rise vss sg13_lv_nmos w=0.5u l=5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same density, only sets the vds of xmrco
+xmrco mid rise vss vss sg13_lv_nmos w=1.5u l=15u as=0.45p ad=0.45p ps=3.6u pd=3.6u $ copy of xmrdi
+xmrct cmp top mid vss sg13_lv_nmos w=0.5u l=5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ copy of xmrdt, keeps the copy's drain off cmp
+
+* standing bias and reference
+* each group's switch, gate on ready, also acts as its cascode while ready is low, so both groups see the same
+* vsd and only small drains load cmp. both are off once ready rises.
+xmrb1 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb2 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb3 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb4 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb5 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb6 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb7 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb8 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb9 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb10 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb11 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb12 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb13 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb14 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb15 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb16 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb17 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb18 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb19 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb20 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb21 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb22 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb23 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb24 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb25 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb26 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb27 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrb28 rb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrbc top ready rb vdd sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ cascode and switch
+xmrr1 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr2 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr3 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr4 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr5 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr6 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr7 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr8 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr9 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr10 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr11 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr12 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr13 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr14 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr15 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr16 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr17 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr18 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr19 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr20 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr21 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr22 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr23 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr24 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr25 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr26 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr27 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr28 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrr29 rr pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmrrc cmp ready rr vdd sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ same
+
+* rising = not cmp and not ready
+xmqn1 rising cmp vss vss sg13_lv_nmos w=0.6u l=0.15u as=0.18p ad=0.18p ps=1.8u pd=1.8u $ low threshold and little gate on cmp
+xmqn2 rising ready vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ nor
+xmqp1 nr1 ready vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ weak series pair, limits the crowbar while cmp passes
+xmqp2 rising cmp nr1 vdd sg13_lv_pmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ same
 
 cwire_kickb kickb vss 5f
 .ends startup
