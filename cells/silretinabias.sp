@@ -23,13 +23,15 @@ cwire_pdb pdb_analog VSS 100f
 
 * reference and start-up
 xref vsw VSS PD pdb_analog pb pc la la ref
-xstartup vsw VSS PD pdb_analog pb pc la alive startup
+xstartup vsw VSS PD pdb_analog pb pc la alive VDDA ready_analog rising startup
 cwire_pb pb VSS 200f
 cwire_pc pc VSS 200f
 
 * sequencer
 xls_alive alive alive_d alive_db VDDD vsw VSS lshift
-xseq CLK PD alive_d CODE_X0 CODE_X1 CODE_X2 CODE_X3 CODE_X4 CODE_Y0 CODE_Y1 CODE_Y2 CODE_Y3 CODE_Y4
+xls_rising rising rising_d rising_db VDDD vsw VSS lshift
+xls_ready READY ready_analog ready_analogb vsw VDDD VSS lshift
+xseq CLK PD alive_d rising_d CODE_X0 CODE_X1 CODE_X2 CODE_X3 CODE_X4 CODE_Y0 CODE_Y1 CODE_Y2 CODE_Y3 CODE_Y4
 + CODE_PW0 CODE_PW1 CODE_PW2 CODE_PW3 CODE_PW4 CODE_HYS0 CODE_HYS1 CODE_HYS2 CODE_HYS3 CODE_HYS4
 + clamp_d boost_d READY VDDD VSS seq
 xls_clamp clamp_d clamp clampb vsw VDDD VSS lshift

@@ -2,7 +2,7 @@
 
 // one input and one output vector, in the bit order that rtl/seq_cosim.sp gives the bridges
 module seq_cosim (
-    input  wire [22:0] inputs,
+    input  wire [23:0] inputs,
     output wire [2:0]  outputs
 );
 
@@ -10,6 +10,7 @@ module seq_cosim (
         .clk     (inputs[0]),
         .pd      (inputs[1]),
         .alive   (inputs[2]),
+        .rising  (inputs[23]),
         .code_x  (inputs[7:3]),
         .code_y  (inputs[12:8]),
         .code_pw (inputs[17:13]),
