@@ -8,6 +8,7 @@ vready_w ready_w_src 0 pwl(0 0 400u 0 400.005u {vdd})
 rpd_w pd_w_src pd_w 1k
 rpdb_w pdb_w_src pdb_w 1k
 rready_w ready_w_src ready_w 1k
+cwire_pd_w pd_w 0 500f
 xheader_w vdda_w vsw_w pd_w header
 xref_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w la_w ref
 xstartup_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w alive_w vdda_w ready_w rising_w startup
@@ -18,6 +19,7 @@ vpdb_r pdb_r_src 0 pwl(0 0 1m {vdd})
 rpd_r 0 pd_r 1k
 rpdb_r pdb_r_src pdb_r 1k
 rready_r 0 ready_r 1k
+cwire_pd_r pd_r 0 500f
 xheader_r vdda_r vsw_r pd_r header
 xref_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r la_r ref
 xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r alive_r vdda_r ready_r rising_r startup
@@ -28,6 +30,7 @@ rpd_s 0 pd_s 1k
 vpdb_s pdb_s_src 0 {vdd}
 rpdb_s pdb_s_src pdb_s 1k
 rready_s pdb_s_src ready_s 1k
+cwire_pd_s pd_s 0 500f
 xheader_s vdda_s vsw_s pd_s header
 xref_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s la_s ref
 xstartup_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s alive_s vdda_s ready_s rising_s startup
