@@ -11,7 +11,8 @@ cwire_pd pd 0 500f
 
 xheader vdda vsw pd header
 xref vsw 0 pd pdb pb pc la la ref
-xstartup vsw 0 pd pdb pb pc la alive vdda ready rising startup
+xstartup vsw 0 pd pdb pb pc la alive startup
+xrising vsw 0 vdda pd pb ready rising rising
 
 * rising drives its shifter into the logic supply
 xls_rising rising rising_d rising_db vddd vsw 0 lshift
@@ -32,7 +33,7 @@ cwire_pc pc 0 200f
 .control
 set num_threads=1
 save vsw vddd rising rising_d
-tran 100n 1.06m
+tran 100n 1.06m 0 1u
 
 * rising must be high as the ramp ends, else no fall is printed and the row fails
 let rising_frac = v(rising) - 0.5*v(vsw)

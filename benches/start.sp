@@ -11,7 +11,8 @@ rready_w ready_w_src ready_w 1k
 cwire_pd_w pd_w 0 500f
 xheader_w vdda_w vsw_w pd_w header
 xref_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w la_w ref
-xstartup_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w alive_w vdda_w ready_w rising_w startup
+xstartup_w vsw_w 0 pd_w pdb_w pb_w pc_w la_w alive_w startup
+xrising_w vsw_w 0 vdda_w pd_w pb_w ready_w rising_w rising
 
 * ramp: pd low, vdda from 0 to vdd in 1 ms
 vdda_r vdda_r 0 pwl(0 0 1m {vdd})
@@ -22,7 +23,8 @@ rready_r 0 ready_r 1k
 cwire_pd_r pd_r 0 500f
 xheader_r vdda_r vsw_r pd_r header
 xref_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r la_r ref
-xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r alive_r vdda_r ready_r rising_r startup
+xstartup_r vsw_r 0 pd_r pdb_r pb_r pc_r la_r alive_r startup
+xrising_r vsw_r 0 vdda_r pd_r pb_r ready_r rising_r rising
 
 * settled: pd low and vdda on throughout, the core set conducting by .ic, ready high
 vdda_s vdda_s 0 {vdd}
@@ -33,7 +35,8 @@ rready_s pdb_s_src ready_s 1k
 cwire_pd_s pd_s 0 500f
 xheader_s vdda_s vsw_s pd_s header
 xref_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s la_s ref
-xstartup_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s alive_s vdda_s ready_s rising_s startup
+xstartup_s vsw_s 0 pd_s pdb_s pb_s pc_s la_s alive_s startup
+xrising_s vsw_s 0 vdda_s pd_s pb_s ready_s rising_s rising
 
 * a unit copy into 800 megohm (0.5 v at tt), and the gates of 150 units on pb and pc
 * the load goes to ground rather than to a fixed 0.5 v, which would forward-bias the drain into a rail that is still low.

@@ -23,7 +23,8 @@ cwire_pdb pdb_analog VSS 100f
 
 * reference and start-up
 xref vsw VSS PD pdb_analog pb pc la la ref
-xstartup vsw VSS PD pdb_analog pb pc la alive VDDA ready_analog rising startup
+xstartup vsw VSS PD pdb_analog pb pc la alive startup
+xrising vsw VSS VDDA PD pb ready_analog rising rising
 cwire_pb pb VSS 200f
 cwire_pc pc VSS 200f
 

@@ -25,16 +25,20 @@ gated from PB, charges the capacitor, so the kick cannot end while the core is
 off, however low the rail is. Once the kick passes mid-supply it is latched to
 the rail, so the injector is fully off in normal operation.
 
-ALIVE comes from a level detector. Five cascoded replica units at the diode
-leg's density feed a node (sense) that three mirror fingers in series on LA
-pull down. The fingers carry 26/3 units times exp(-V_R/U_T), so the sink wins
-by 1.73 with the core off and loses by 1.15 at the operating point, and sense
-rises once V_R passes about 80% of its value. The replica can only lift sense
-while its cascodes have headroom. Sense is held low through LA until the kick
-capacitor has left VSS, because with the core off the replica and the sink
-only leak and sense would float. Small capacitors to the rails set sense,
-senseb and that hold signal at the start of a supply ramp, while every device
-of the start-up is still below threshold.
+ALIVE is a coarse flag that the core conducts, and the core's settling to 5% is
+counted within the clamp phase. It comes from a level detector. Five cascoded
+replica units at the diode leg's density feed a node (sense) that four mirror
+fingers in series on LA pull down. The fingers carry 6.5 units times
+exp(-V_R/U_T), so the sink wins by 1.3 with the core off and loses by 1.54 at
+the operating point, and sense rises once V_R passes about 40% of its value.
+The replica can only lift sense while its cascodes have headroom. Sense is held
+low through LA until a hold timer (primed) has left VSS, because with the core
+off the replica and the sink only leak and sense would float. The timer is
+about eight units of the core current (one 1.25/0.5 um PMOS on PB) into 10 fF,
+reset to LA while PD is high, so it is released a few us after the core
+conducts and long before the kick ends. Small capacitors to the rails set
+sense, senseb and the hold signal at the start of a supply ramp, while every
+device of the start-up is still below threshold.
 
 Results
 -------
