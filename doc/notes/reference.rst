@@ -43,43 +43,41 @@ device of the start-up is still below threshold.
 Results
 -------
 
-``signoff sim signoff/silretinabias.toml start --corner C`` and ``stab``, on the
-schematic. The wake and ramp rows are the locked startup_wake and
-startup_ramp rows. vr_ut is V_R over kT/q at the corner temperature, taken
-1.6 ms into the wake record. iq_na is the supply current of ref and startup,
-the probe's unit copy taken off. alive_ramp_pct is V_R, as a share of its final
-value, when ALIVE first rises on the ramp, and alive_us is the time from PD
-falling to ALIVE.
+``signoff sim signoff/silretinabias.toml start --corner C``, on the schematic,
+commit f0d5b8a. The full table and the 30-seed run of the ALIVE trip are in
+doc/notes/start-bench.rst. alive_us is the time from PD falling to ALIVE, and
+clamp_share_pct the unit current 101 us after ALIVE as a share of its final
+value.
 
-============ ======== ======== ======= ======= ===== ============== ======== ======
-Corner       wake_pct ramp_pct vr_ut   unit_pa iq_na alive_ramp_pct alive_us pm_deg
-============ ======== ======== ======= ======= ===== ============== ======== ======
-tt           102.32   100.04   0.69127 619.7   101.3 84.5           6.7      180
-slow_cold    102.92   98.24    0.68850 467.0   75.8  81.8           102.6    180
-fast_hot     100.66   100.01   0.68686 861.5   153.2 68.6           0.56     180
-============ ======== ======== ======= ======= ===== ============== ======== ======
+============ ======== ======== ======= ======= ======== =============== ==============
+Corner       wake_pct ramp_pct vr_ut   unit_pa alive_us clamp_share_pct alive_ramp_pct
+============ ======== ======== ======= ======= ======== =============== ==============
+tt           101.71   99.80    0.69062 619.1   0.88     101.53          48.4
+slow_cold    102.80   98.58    0.69080 470.9   11.38    101.96          53.3
+fast_hot     100.97   100.36   0.68809 865.9   0.22     100.94          35.2
+============ ======== ======== ======= ======= ======== =============== ==============
 
-Against tt, vr_ut is 0.40% low at slow_cold and 0.64% low at fast_hot. At
-fast_hot the reference itself draws 136 nA, because the unit current is 1.39
-times its tt value (R_ref at bcs and 70 C), and the start-up 16 nA, most of it
-the off current of the lv NMOS in the logic. The loop gain stays below 0 dB at
-every frequency (0.59 at DC, positive feedback), so pm_deg prints 180. The
-header drops 2.7 to 3.0 mV at 0.5 uA and leaks 0.22 nA at fast_hot with PD
-high.
+After READY the start-up cell alone draws 2.86 nA at tt, 1.68 nA at slow_cold
+and 14.05 nA at fast_hot, and the rising cell 0.019, 0.007 and 0.16 nA (a
+scratch copy of the settled state with each cell on its own 0 V source,
+600 us, READY raised at 300 us). Before READY the rising cell draws 35.2,
+26.4 and 50.0 nA. The start testbench's iq_na for ref, startup and rising
+after READY is 100.5 nA at tt, against 101.3 nA for ref and startup before
+the four-finger sink and the hold timer. The loop gain of the reference was
+not run again (pm_deg 180 in the revision before). The header drops 2.7 to
+3.0 mV at 0.5 uA and leaks 0.22 nA at fast_hot with PD high.
 
 Open points
 -----------
 
-- At slow_cold ALIVE rises about 100 us after PD falls, because the hold on
-  sense is released only once the single kick unit has charged the kick
-  capacitor to the hold threshold. The sequencer's count starts from ALIVE.
-- The wake settles from an overshoot of the kick, and at 100 us it is still
-  2.3% high at tt and 2.9% high at slow_cold, against the 5% bound.
+- vr_law_pct is 0.73% at fast_hot against the project's 0.5% row (0.36% at
+  tt, 0.34% at slow_cold). The fast_hot value is 0.37% below tt, inside the
+  1% that the architecture asks. The remaining error lies in the reference.
 - The vr_ut result at fast_hot relies on the leakage of the two LA clamps
   offsetting the gate leakage of the R leg's cascodes. The two are different
   mechanisms and only the three signoff corners were run, not the crossings.
-- The PD current of the whole macro was not run. The header alone leaks
-  0.22 nA at fast_hot.
+- The whole-macro wake and ramp benches were not run with the new start-up
+  and RISING.
 
 Attempts
 --------
@@ -203,3 +201,19 @@ Clamp balance
    longer clamped in power-down, and the wake from PD still meets its row at
    every corner.
 
+ALIVE after 103 us at slow_cold
+   The hold on sense was released only once the single kick unit had charged
+   the 96 fF kick capacitor to the hold threshold, about 90 us after PD fell at
+   slow_cold, and sense then took about 15 us more to slew, because five
+   replica units beat three sink fingers by only 0.67 unit. The hold now comes
+   from its own timer of eight units on 10 fF, and the sink has four fingers
+   (a trip near 40% and 1.75 units of net current), which gave 11.4 us at
+   slow_cold. The fourth finger also takes 1.1 units out of the detector's
+   standing current.
+
+Faster sense snap on the ramp
+   With the larger net current the sense bypass xmfb (0.15/2 um) snapped fast
+   enough that the rising testbench stopped with 'timestep too small' at node
+   pd at slow_cold, 916 us, where ALIVE trips on the ramp. A 0.15/4 um bypass
+   alone did not remove it. The 500 fF PD wire of the macro in the testbenches
+   did.

@@ -19,16 +19,17 @@ exactly the diode's V_DS and keep its large drain off cmp. Each PMOS group has a
 is READY, and while READY is low that switch is also the group's cascode, so both groups see the
 same V_SD and cmp is loaded only by small drains. RISING is the NOR of cmp and READY.
 
-===== ============ =========================================================================
-Port  Domain       Function
-===== ============ =========================================================================
-VDD   VDDA_SW      supply of the bias, comparator and gate
-VDDA  VDDA         sensed supply, through xcrise only
-PD    VDDD         holds rise at VSS through a two-device stack
-PB    analog       unit bias from the reference
-READY VDDA_SW      READY shifted into the analog domain, switches the bias off and forces RISING low
-RISING VDDA_SW     high while VDDA rises faster than one unit per C
-===== ============ =========================================================================
+====== ========== ==========================================================================
+Port   Domain     Function
+====== ========== ==========================================================================
+VDD    VDDA_SW    supply of the bias, comparator and gate
+VSS    ground
+VDDA   VDDA       sensed supply, through xcrise only
+PD     VDDD       holds rise at VSS through a two-device stack
+PB     analog     unit bias from the reference
+READY  VDDA_SW    READY shifted into the analog domain, switches the bias off, forces RISING low
+RISING VDDA_SW    high while VDDA rises faster than one unit per C
+====== ========== ==========================================================================
 
 The threshold slope is one unit over C, from the unit currents that the start testbench prints
 and the cap_cmim corner spread: 0.41 mV/us at tt, 0.28 mV/us at slow_cold and 0.64 mV/us at
@@ -43,18 +44,19 @@ Results
 
 ``signoff sim signoff/silretinabias.toml rising --corner C``, on the schematic, both supplies
 ramped from 0 to VDD in 1 ms with PD and READY low. rising_fall_us is taken at half of VDDA_SW on
-the cell's output, shifted_fall_us at half of VDDD on the output of its level shifter.
+the cell's output, shifted_fall_us at half of VDDD on the output of its level shifter. Commit
+f0d5b8a, on the schematic.
 
 ======================== =============== ===============
 Corner                   rising_fall_us  shifted_fall_us
 ======================== =============== ===============
-tt                       RISING_TT
-slow_cold                RISING_SC
-fast_hot                 RISING_FH
-fast_hot at 1.08 V       RISING_X
+tt                       11.90           11.81
+slow_cold                14.79           14.96
+fast_hot                 4.86            4.76
+fast_hot at 1.08 V       3.44            3.40
 ======================== =============== ===============
 
-The slow_cold figure lies close to the 15 us bound. A scratch copy with 32 units against 33
+Each run takes 15 to 20 s of CPU. The slow_cold figure lies close to the 15 us bound. A scratch copy with 32 units against 33
 fell about 1.5 us sooner at slow_cold, at the price of the offset margin below.
 
 Slower ramps
@@ -75,11 +77,12 @@ The detection margin is one unit out of 28, which is n·U_T·ln(29/28), about 1.
 The diode and its copy have 22.5 um² each, so σ(ΔV_T) is about 1.2 mV from the kit's A_VT, and
 the 57 separate PMOS units add about 0.2 units. The static offset therefore has a sigma near one
 unit. On a die whose copy runs more than one unit high, RISING stays high with a steady supply and
-the count never passes N_CLAMP. This estimate is from the kit's matching constants only, and no
-seeded run of the rising testbench was made. The margin cannot be bought with area alone, because
+the count never passes N_CLAMP. The 30-seed run of the start testbench confirms it: on 5 of 30
+dies RISING rose on the wake and stayed high until READY was forced at 400 us
+(doc/notes/start-bench.rst). No seeded run of the rising testbench was made. The margin cannot be bought with area alone, because
 the signal at the threshold is about S·τ (near 2 to 3 mV for a 15 us fall), and gate area on rise
 lengthens τ. Offset cancellation, or a bound on how long the sequencer honours RISING, would
-remove the risk.
+remove the risk. Both change the power sequence of the architecture and are not made here.
 
 Design failures
 ---------------
@@ -107,3 +110,12 @@ Hold to LA
    (vr_ut 0.6759, unit current 840 pA against 866). A stack of two 0.15/2 um devices to VSS still
    took about one unit from the diode at fast_hot, and RISING never rose on the ramp. The stack is
    now two 0.15/10 um devices.
+
+Planted fault
+-------------
+
+``tests/faults/rising_cap_open.patch`` leaves the VDDA side of xcrise unconnected. RISING then
+stays low through the ramp and rising_fall_us is not printed, so rising_fall fails at tt and
+fast_hot. At slow_cold the faulty copy stopped with "timestep too small" at node pd at 916 us,
+where ALIVE trips on the ramp, which also fails the row. The fault-free testbench ran at every
+corner with the 1 us step cap and the 500 fF PD wire.
