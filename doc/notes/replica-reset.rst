@@ -46,6 +46,6 @@ discharging on, so the bench reads the first, early edge. The gain device of cis
 sense node) leaks about a third of its 2.5 nA load at V_GS = 0 at fast_hot, so it pulls the gain node down
 once the sense node reaches about 40 mV. At that point the reference sink is still in triode and the
 sense current is only three quarters of the reference, which is where the trip falls. The latch unit then
-cannot hold the output, because the pair has not yet crossed. The cure is a gain stage whose threshold on
-the sense node sits at four or more U_T at every corner (a larger load on a narrow, longer device), with C_D
-centred again at tt. It is not yet made, and delay_spread at fast_hot stays open.
+cannot hold the output, because the pair has not yet crossed. The trigger now compares the sense node with the
+reference diode's node through a PMOS pair, so the sink copies the diode at its own V_DS and no NMOS
+threshold sets the trip (doc/notes/replica-trigger.rst).

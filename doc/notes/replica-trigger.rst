@@ -1,0 +1,67 @@
+Replica trigger at fast_hot
+===========================
+
+Design
+------
+
+``cist`` compares the sense current (a PMOS stack with its gate on VC) with a reference current (the same
+stack with its gate on VBOT) at the sense node, which an NMOS sink mirrored from the reference diode pulls
+down. A PMOS pair then compares the sense node with the reference diode's own node nd. At the trip the sense
+node sits at nd, so the sink runs at the diode's V_GS and V_DS and copies its current exactly, even where
+both devices are in triode at fast_hot. Leakage of the two NMOS devices cancels, and the PMOS pair leaks
+about a hundredth as much as an NMOS of the same size. The pair's output drives a 16 x 0.15/1 um NMOS
+stack against four units, and the output inverters follow.
+
+Once tripped, the sense node and the pair's output rise only to about one PMOS threshold, held by two
+PMOS clamps, so the trigger returns within the 10 us START pulse. The reference diode and the sink are
+eight strings of two 0.3/8 um units each (38 um2, 33 nA/sq at 5 nA), so that their mismatch stays near
+1% of the swing and nd sits as low as the slow_cold trip allows.
+
+The trigger draws 2.5 nA more than the previous cut, for the comparator's tail.
+
+Hysteresis
+----------
+
+A copy of the HYS column string has its drain on nd permanently. Its gate is switched from VSS onto the
+HYS tap node once HYSON rises, and HYSON is OUTB inverted, so the copy starts to steal from the
+reference diode only after OUT has crossed half rail. The trip point then stays at VBOT and only the
+return threshold moves. The copy's off leakage (gate at VSS, drain at nd) is the same at every HYS code.
+
+Failed attempts
+---------------
+
+Each attempt below was a scratch transient of the delay bench's replica chain with one 10 us START pulse
+(schematic, ngspice, cells of commit 0943508 with the changes named).
+
+============================================= =========================================================
+Attempt                                       Result and cause
+============================================= =========================================================
+gain device 8 x 0.15/10 um against 4 units,   fast_hot 77.5 and 74.5 us. The trip moved to 12 and 8 mV
+or 4 x 0.15/10 um against 8 units             below VBOT, because the sense node needed 8 us to climb to
+                                              the stack's threshold, and with 8 units the output fell
+                                              back once the hysteresis switch kicked nd up by 110 mV
+gain stack of six copies of the diode unit,   the diode tracked the stack's threshold (+40 mV at every
+hysteresis copy parked on VDD                 corner), but the parked drain shared its charge onto nd
+                                              when the switch closed, nd rose 57 mV and OUT fell back
+the same, copy parked on VSS                  the steering switch's channel charge lifted nd by 70 mV,
+                                              and OUT fell back again
+copy string fixed on nd, gate switched        the latch held, but slow_cold did not trip within 140 us,
+                                              and at fast_hot the sense node, left at 0.78 V by the trip,
+                                              took 15 us to return, so OUT stayed high through START
+PMOS pair against nd into the inverters       the pair's output cannot rise above its tail node, about
+                                              0.4 V at fast_hot, so OUT sat high
+PMOS pair, 4 x 0.15/10 um second stage        fast_hot 78.8 us and clean, but at tt the pair's output
+                                              and the sense node, both at the rail once tripped, held
+                                              OUT high for 8 us after START fell (118.5 us at tt)
+============================================= =========================================================
+
+The design above adds the clamps, the 16 x 0.15/1 um second stage and the lower-density diode to the
+last attempt.
+
+Latency and centring
+--------------------
+
+The trigger now trips after the sense node has charged from about 4 U_T to nd, so it trips 5 to 11 us
+after VC crosses VBOT (about 6 us at tt and 10.6 us at slow_cold in the scratch runs). The ratio of the
+slow_cold delay to the tt delay (1.297 in the scratch runs) is the same as before the change, and C_D is
+26.82 x 26.82 um so that the delay bench reads near 101.5 us at tt.
