@@ -61,7 +61,28 @@ last attempt.
 Latency and centring
 --------------------
 
-The trigger now trips after the sense node has charged from about 4 U_T to nd, so it trips 5 to 11 us
-after VC crosses VBOT (about 6 us at tt and 10.6 us at slow_cold in the scratch runs). The ratio of the
-slow_cold delay to the tt delay (1.297 in the scratch runs) is the same as before the change, and C_D is
-26.82 x 26.82 um so that the delay bench reads near 101.5 us at tt.
+The trigger now trips after the sense node has charged from about 4 U_T to nd, which takes about 6 us at
+tt and 11 us at slow_cold after VC crosses VBOT (scratch runs). C_D is 26.82 x 26.82 um, which puts the
+delay bench at 101.82 us at tt.
+
+Figures
+-------
+
+From ``signoff sim signoff/silretinabias.toml delay`` on the schematic at commit 45c7e2a:
+
+============================ =========== =========== ===========
+Figure                       tt          slow_cold   fast_hot
+============================ =========== =========== ===========
+delay_us                     101.82      133.59      71.56
+ratio to tt                  1           1.312       0.703
+repeat_pct                   0.12        0.79        0.03
+supply_shift_pct             0.16        1.65        3.64
+droop_pct                    -0.27       not printed -1.88
+hys_shift_pct (hys bench)    0.13        0.017       0.010
+============================ =========== =========== ===========
+
+Before the change hys_shift_pct was 1.90, 0.017 and 2.57% at tt, slow_cold and fast_hot.
+
+slow_cold sits 0.04% inside the specification's 133.65 us, so any later change of the chain must be
+checked there first. The bench prints no droop at slow_cold, because the second START pulse at 400 us
+comes before the droop window ends. A negative droop is a rise of VC after the sink stops.

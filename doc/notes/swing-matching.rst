@@ -38,3 +38,27 @@ two units). The delay bench moved from 105.07 us at tt and 73.88 us at fast_hot 
 27.29 um) to 105.72 us and 70.57 us with C_D at 26.82 um (``signoff sim`` delay, schematic), so the
 fast_hot to tt ratio fell from 0.703 to 0.668. A sink of another length than its bias diode changes the
 swing from corner to corner, so the bottom sink is back to two 0.6/32 um units.
+
+Mismatch bench
+--------------
+
+The rmatch bench takes the replica chain at X code 16 from its operating point with START held, releases
+START at 5 us and times one delay, so each seed costs about 37 s of analysis time (1107 s for the 30
+seeds at tt, one core). A sample counts only while the reference's unit copy is within 20% of its law.
+Both figures are deviations from the same deck without mismatch at tt (101.24 us, 85.32 mV), so their
+sigma over the seeds is the sigma in percent of the typical value.
+
+With the sizes above, 29 of the 30 seeds at tt (commit 45c7e2a, schematic) give:
+
+===================== ========== ============
+Figure                sigma      limit
+===================== ========== ============
+replica delay         4.32%      3.5%
+swing                 1.07%      1%
+===================== ========== ============
+
+Both rows are missed. Seed 20 is rejected, because its operating point puts the reference's unit copy
+at 2.05 times its law. The swing and the delay deviations are uncorrelated (r = -0.02), so about 4.2% of
+the delay's sigma comes from the X tap, the replica's diode and sink and the trigger, of which the tap
+(tap_match gives 4.16% for one tap) is the largest. The swing needs about a quarter more area in its
+bottom sink, made of units of the bias diode's own length.
