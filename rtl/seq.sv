@@ -3,7 +3,8 @@
 module seq #(
     parameter int unsigned N_CLAMP = 100,
     parameter int unsigned N_BOOST = 160,
-    parameter int unsigned N_READY = 280
+    parameter int unsigned N_READY = 280,
+    parameter int unsigned N_HOLD = 1023
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -32,6 +33,7 @@ module seq #(
     logic [WIDTH-1:0] count_next;
     logic [1:0] rising_sync;
     logic hold;
+    logic [$clog2(N_HOLD+1)-1:0] held;
 
     assign reset_async = pd | ~alive;
 
@@ -73,18 +75,22 @@ module seq #(
 
     // While the supply still rises the count waits one step short of N_CLAMP, so the taps stay
     // clamped. Once the clamp has released, rising is ignored.
-    assign hold = rising_sync[1] & clamp & (count_next == WIDTH'(N_CLAMP));
+    // The wait ends after N_HOLD cycles in any case, because a detector whose offset exceeds its margin
+    // holds rising high on a steady supply, and a 1 ms ramp needs about half that wait.
+    assign hold = rising_sync[1] & clamp & (count_next == WIDTH'(N_CLAMP)) & (held != N_HOLD);
 
     // count and outputs
     always_ff @(posedge gated_clk or posedge reset) begin
         if (reset) begin
             prescale <= '0;
+            held <= '0;
             count <= '0;
             clamp <= 1'b1;
             boost <= 1'b1;
             ready <= 1'b0;
         end else begin
             prescale <= prescale + 1'b1;
+            if (hold) held <= held + 1'b1;
             if (tick & ~hold) begin
                 count <= count_next;
                 if (count_next == WIDTH'(N_CLAMP)) clamp <= 1'b0;
