@@ -21,11 +21,11 @@ let d2 = -1
 let t_end = -1
 let vc_a = -1
 let vc_b = -1
-tran 100n 560u 0 20n
-let half = v(vdda)[0]/2
-meas tran d1 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
-meas tran d2 trig v(startb) val=$&half rise=2 td=255u targ v(out) val=$&half rise=1 td=411u
-meas tran t_end when v(out)=$&half rise=1 td=261u
+tran 100n 640u 0 20n uic
+let half = vecmax(v(vdda))/2
+meas tran d1 trig v(startb) val=$&half rise=1 td=335u targ v(out) val=$&half rise=1 td=341u
+meas tran d2 trig v(startb) val=$&half rise=2 td=335u targ v(out) val=$&half rise=1 td=491u
+meas tran t_end when v(out)=$&half rise=1 td=341u
 let delay_us = -1
 if d1 > 0
   let delay_us = d1*1e6
@@ -40,7 +40,7 @@ end
 if t_end > 0
   let t_a = t_end + 5u
   let t_b = t_end + 35u
-  if t_b < 400u
+  if t_b < 480u
     meas tran vc_a find v(vc) at=$&t_a
     meas tran vc_b find v(vc) at=$&t_b
   end
@@ -56,10 +56,10 @@ rusage time
 foreach supply 1.08 1.2 1.32
   alterparam vdd = $supply
   reset
-  tran 100n 430u 0 20n
+  tran 100n 510u 0 20n uic
   let ds = -1
   let half = $supply/2
-  meas tran ds trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
+  meas tran ds trig v(startb) val=$&half rise=1 td=335u targ v(out) val=$&half rise=1 td=341u
 end
 let d108 = tran2.ds
 let d120 = tran3.ds

@@ -17,25 +17,25 @@ save v(startb) v(out) v(vdda)
 let d16 = -1
 let dh0 = -1
 let dh31 = -1
-tran 100n 430u 0 20n
-let half = v(vdda)[0]/2
-meas tran d16 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
+tran 100n 510u 0 20n uic
+let half = vecmax(v(vdda))/2
+meas tran d16 trig v(startb) val=$&half rise=1 td=335u targ v(out) val=$&half rise=1 td=341u
 alterparam hys4 = 0
 reset
-tran 100n 430u 0 20n
-let half = v(vdda)[0]/2
+tran 100n 510u 0 20n uic
+let half = vecmax(v(vdda))/2
 let dh0 = -1
-meas tran dh0 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
+meas tran dh0 trig v(startb) val=$&half rise=1 td=335u targ v(out) val=$&half rise=1 td=341u
 alterparam hys4 = 1
 alterparam hys3 = 1
 alterparam hys2 = 1
 alterparam hys1 = 1
 alterparam hys0 = 1
 reset
-tran 100n 430u 0 20n
-let half = v(vdda)[0]/2
+tran 100n 510u 0 20n uic
+let half = vecmax(v(vdda))/2
 let dh31 = -1
-meas tran dh31 trig v(startb) val=$&half rise=1 td=255u targ v(out) val=$&half rise=1 td=261u
+meas tran dh31 trig v(startb) val=$&half rise=1 td=335u targ v(out) val=$&half rise=1 td=341u
 * each tran opens a plot of its own, so the delays are read back from their plots
 let d16 = tran1.d16
 let dh0 = tran2.dh0
