@@ -31,15 +31,43 @@ xtap TAP CLAMP x VDD sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 
 xdump VSS CLAMPB x VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow, its gate sits at vdd while the tap runs and tunnels into x
 
 * boost units, one finger each
-* Each group of 15, boost units and copies, is one kit device with m=15. Its threshold is drawn as for
-* 15 times the area but its width error once for the group, so mismatch runs overstate the boost residue.
 * The boost units have no cascode, because cascodes on the shared PC kicked it by 60 mV as BOOST fell in all
-* 36 receivers at once, which the reference took 200 us to recover.
-xbu xb LINE VDD VDD sg13_lv_pmos w=0.3u l=10u m=15 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 3 um2, w/l of a unit
+* 36 receivers at once, which the reference took 200 us to recover. The boost units and the copies are
+* separate instances, because their mismatch against the output unit and the column diode sets the
+* column's landing. At 9.8 um the units carry 2% more than 15 output units, which offsets the release step.
+xbu0 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 2.9 um2
+xbu1 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu2 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu3 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu4 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu5 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu6 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu7 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu8 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu9 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu10 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu11 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu12 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu13 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xbu14 xb LINE VDD VDD sg13_lv_pmos w=0.3u l=9.8u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xbs copy BOOSTB xb VDD sg13_lv_pmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ narrow for the same reason as xdump
 
 * pixel copies beside the column diode
-xbp copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u m=15 as=0.045p ad=0.045p ps=0.9u pd=0.9u $ 15 pixel devices
+xbp0 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ pixel device
+xbp1 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp2 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp3 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp4 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp5 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp6 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp7 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp8 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp9 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp10 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp11 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp12 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp13 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xbp14 copy TAP VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * copy switch
 * The boost units and the copies meet on their own node, so the switch carries only their difference and
@@ -52,7 +80,9 @@ xbn2 bn1 BOOST bn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u p
 xbc bn CLAMPB copy VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * power-down clamp of the line
-xpdn pdb PD VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ narrow and long, about 0.2 na off leak when fast and hot
+* The pull-down has minimum length, because its higher threshold cuts both the gate current that PD
+* drives and the off leak, at fast_hot 9 pA and 0.29 nA against 10.9 nA and 1.1 nA for 0.15/10.
+xpdn pdb PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 xpdp pdb PD VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small load on pd
 xclamp LINE pdb VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off leak stays below 30 pa
 
