@@ -174,7 +174,9 @@ xcol_hr hr pix 0 column
 .control
 set num_threads=1
 save i(v.xcol_x0.vmeter) i(v.xcol_y0.vmeter) v(lx0) v(x0)
-tran 0.2u 800u
+
+* steps capped at 100 ns, because tt stalled near 24 us with 'timestep too small' at the PD shifter input
+tran 0.2u 800u 0 100n
 let pixel = i(v.xcol_x0.vmeter)
 
 * final value from a flat record end

@@ -116,3 +116,76 @@ changes remain to be tried:
 Two local CMOS inverters on BOOSTB per receiver, tried for the copy-switch gates, pulled the switched
 rail down by 110 mV (tt) to 200 mV (fast_hot) at the edge through the header, and PC with it, from
 their crossover current in 36 receivers at once.
+
+Fix of the landing
+------------------
+
+Two changes in ``cells/rx.sp`` bring the landing within 2% at every corner.
+
+The boost units and the copies now meet on a node of their own (``copy``), which reaches the tap
+through one switch. During the boost that switch carries only the difference between the boost current
+and the copies, and when BOOST falls it takes both off the tap at once, so the order of BOOST and BOOSTB
+no longer matters. The switch is a stack of three 0.15/0.13 devices on BOOST in series with one on
+CLAMPB, which keeps the boost off the tap while it is clamped. At fast_hot a minimum-length device draws
+9 pA of gate current with its gate at VDD, against 10.9 nA for 0.15/10 (scratch operating point of the
+bare devices), and the three devices on BOOST hold 0.06 um2 of gate against the 2.25 um2 of the stack
+they replace, so little channel charge reaches the column. The copies keep their drains on the tap side
+of the switch, so they see the column diode's own drain voltage. A PMOS switch on BOOSTB between the copy
+node and ``x`` was tried first: at fast_hot the tap sits near 60 mV, the PMOS cannot conduct there, and the
+column ended the boost 31% low.
+
+Every unit of the receiver, diode, output and boost, is now made of 0.3 um fingers (the diode and output
+units are two 0.3/20 fingers, the boost units one finger each). In a scratch operating point at the same
+W/L a single 0.3/10 device carried 1.02 to 1.08 (tt), 0.84 to 0.97 (slow_cold) and 1.16 to 1.27
+(fast_hot) times the current of a 0.6/20 device, while two 0.3/10 fingers in series, two such pairs in
+parallel, carried within 0.7% of one 0.3/10 finger. The boost error of the former 0.3/10 units therefore
+came from their width.
+
+Release step
+~~~~~~~~~~~~
+
+The landing still holds a release step of about -3.5 to -4.4% at every corner. Its size fits the
+inversion charge that the 15 copies take from the column when their drain node falls to VSS after the
+switch opens (about 0.27 fC a copy at 1 nA for a 20 um channel, an estimate, against about 1.3 mV on the
+3 pF column). Because it is systematic, the boost units are 0.3/9.8 rather than 0.3/10, which raises the
+boost state by about 2% and centres the landing of the seeded bench below.
+
+========== ========= ========== ========== ============ ========== ==========
+Corner     rx        boost_pct  step_pct   landing_pct  settle_us  final (nA)
+========== ========= ========== ========== ============ ========== ==========
+tt         9ddc1db   +4.54      -4.36      +0.18        170.2      134.2
+slow_cold  9ddc1db   +2.40      -3.98      -1.58        170.0      103.7
+fast_hot   9ddc1db   +4.04      -3.38      +0.67        170.1      197.7
+tt         71cb047   +6.61      -4.54      +2.07        170.3      134.3
+slow_cold  71cb047   +4.16      -4.13      +0.04        170.2      103.5
+fast_hot   71cb047   +5.22      -3.49      +1.73        170.2      197.7
+========== ========= ========== ========== ============ ========== ==========
+
+All rows are from ``colsettle`` on the schematic. The 9ddc1db rows ran without a step cap, the later ones
+with the 100 ns cap that the deck now carries, because at tt the uncapped run stalled at 24 us with
+'timestep too small' at the PD shifter input. The column enters the 5% band as BOOST falls, so
+``settle_us`` is the release time itself (170 us after PD). The tap current at code 16 rose by 1.2% at tt
+(``dnl``, 1.0038 nA against 0.9919 nA at 0943508), because the long copy stack no longer leaks from the
+tap, and the column's final current by 1.3% (``colsettle``, 134.2 nA against 132.5 nA), which shortens the
+replica delay by about the same share. ``dnl`` with the receiver of 71cb047 gives 0.030 (tt), 0.050
+(slow_cold) and 0.245 LSB (fast_hot), the last limited by the ``NC`` clamp of ``dist``
+(doc/notes/pd-gate-load.rst).
+
+Residue over seeds
+~~~~~~~~~~~~~~~~~~
+
+``benches/residue.sp`` runs one receiver and its column at slow_cold with mismatch: the reference, the X
+DAC at code 16 and its ``dist``, CLAMP and BOOST through the level shifters with the gate load of the other
+35 receivers as capacitors, and a column whose 16 diode devices are separate instances. Its final value is
+the flat record end at 600 us (the last 100 us must move by less than 0.5%). Over the 30 fixed seeds of
+``boost_residue`` (commit 71cb047, schematic) the landing has a mean of -0.35% and a sigma of 3.04%, so
+mean and 3 sigma span -9.46% to +8.77%, and the slowest seed re-enters the 5% band 47.8 us after BOOST
+falls. The same seeds with the boost units at 0.3/10 gave a mean of -2.04% and -11.05% to +6.96%. With
+the copies and boost units each one kit device of m=15, whose width error is drawn once for the group,
+the 16 seeds that finished without a step cap gave a sigma of 3.67% and a mean of -4.24%. A run takes
+22 s of CPU on average (30 s at most), 648 s for the 30.
+
+The sigma is close to what the areas give: the boost units against the output unit (45 um2 against
+12 um2 of PMOS) and the copies against the column diode (45 um2 against 48 um2 of NMOS) contribute about
+2.2% and 2.5%. The bound of 10% therefore holds with little margin, and a larger output unit or more
+copies would be needed for more.
