@@ -28,13 +28,14 @@ cwire_clk clk 0 100f
 .param code=16
 .include $ROOT/benches/include/macro.sp
 
-* steps capped at 100 ns, as in the ramp bench, because a long step onto a snapping latch stalled the transient
+* Steps are capped at 50 ns. With 100 ns the slow_cold run stopped on a time step while START reset the
+* trigger, and the fast_hot run stopped when Icarus was asked to step back in time after BOOST fell.
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(vddd) v(ready) v(start) v(dly_out) v(xdut.alive_d) v(xdut.clamp_d) i(v.xcol_x0.vmeter) i(v.xcol_x1.vmeter) i(v.xcol_x2.vmeter) i(v.xcol_x3.vmeter) i(v.xcol_x4.vmeter) i(v.xcol_x5.vmeter) i(v.xcol_x6.vmeter) i(v.xcol_x7.vmeter) i(v.xcol_y0.vmeter) i(v.xcol_y1.vmeter) i(v.xcol_y2.vmeter) i(v.xcol_y3.vmeter) i(v.xcol_y4.vmeter) i(v.xcol_y5.vmeter) i(v.xcol_y6.vmeter) i(v.xcol_y7.vmeter) i(v.xcol_p0.vmeter) i(v.xcol_p1.vmeter) i(v.xcol_p2.vmeter) i(v.xcol_p3.vmeter) i(v.xcol_p4.vmeter) i(v.xcol_p5.vmeter) i(v.xcol_p6.vmeter) i(v.xcol_p7.vmeter) i(v.xcol_h0.vmeter) i(v.xcol_h1.vmeter) i(v.xcol_h2.vmeter) i(v.xcol_h3.vmeter) i(v.xcol_h4.vmeter) i(v.xcol_h5.vmeter) i(v.xcol_h6.vmeter) i(v.xcol_h7.vmeter)
-tran 500n 520u 0 100n uic
+tran 500n 660u 0 50n uic
 let half = vecmax(v(vddd))/2
 let d1 = -1
 meas tran d1 trig v(start) val=$&half fall=1 targ v(dly_out) val=$&half rise=1 td=341u

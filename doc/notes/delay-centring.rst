@@ -68,6 +68,9 @@ C_D                                    delay bench   wake bench   note
 26.95 um                               100.07 us     98.52 us
 27.15 um, with the two fixes           101.45 us     98.98 us
 27.29 um, steps capped at 20 ns        102.42 us     99.93 us
+26.87 um, zero-state start             99.81 us      100.20 us    first trigger
+26.82 um, rebuilt trigger              101.04 us     103.04 us    receiver reworked
+26.40 um                               DELAYTT       WAKETT
 ====================================== ============= ============ ======================
 
 All are schematic runs at tt.
@@ -89,3 +92,13 @@ the longer device stays. At 27.29 um the delay bench stopped at fast_hot on its 
 resistors' Newton iterates diverging, as in the ramp bench (doc/notes/ramp-stall.rst), and ran through
 once the delay and hys benches capped their steps at 20 ns. The dnl bench's first point at slow_cold
 needed 500 Newton iterations with the longer xmkl (``.option itl1=500 itl2=500``) and then gives 0.049 LSB.
+
+The rebuilt trigger
+-------------------
+
+With the rebuilt trigger (doc/notes/replica-trigger.rst) and the reworked receiver the two benches no
+longer agree. At C_D = 26.82 um, both from the zero state on one timing, the delay bench gave 101.04 us
+and the wake bench 103.04 us at tt, 2.0% apart against the 0.5% allowed. The wake bench's own delay
+taken inside the macro (START's shifted net to the trigger's output, both at half the switched rail) was
+102.94 us, so the level shifters at START and DLY_OUT account for 0.1 us of it. The rest is not found.
+C_D is centred on the wake bench.

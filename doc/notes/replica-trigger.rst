@@ -86,3 +86,15 @@ Before the change hys_shift_pct was 1.90, 0.017 and 2.57% at tt, slow_cold and f
 slow_cold sits 0.04% inside the specification's 133.65 us, so any later change of the chain must be
 checked there first. The bench prints no droop at slow_cold, because the second START pulse at 400 us
 comes before the droop window ends. A negative droop is a rise of VC after the sink stops.
+
+With the reworked receiver
+--------------------------
+
+The receiver's boost rework (doc/notes/boost-release.rst) removed the copy-switch stack that had leaked
+from every tap into its copies at fast_hot. The replica tap rose with it, and the delay bench on the
+merged cells, with its zero-state start, gave 101.04, 134.05 and 61.24 us at tt, slow_cold and fast_hot at
+C_D = 26.82 um, a fast ratio of 0.606 against 0.703 before. The earlier ratio had therefore leaned on that
+leak, which lengthened the fast_hot delay. The product R_ref C_D alone gives about 0.72, so part of the
+chain still shortens the fast delay by about 15%, and delay_spread is missed at fast_hot again. The part has
+not been found. Candidates are the trigger's latency, which falls with the faster currents, and leakage
+into VC or out of the swing devices at 70 C.

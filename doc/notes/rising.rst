@@ -81,8 +81,15 @@ the count never passes N_CLAMP. The 30-seed run of the start testbench confirms 
 dies RISING rose on the wake and stayed high until READY was forced at 400 us
 (doc/notes/start-bench.rst). No seeded run of the rising testbench was made. The margin cannot be bought with area alone, because
 the signal at the threshold is about S·τ (near 2 to 3 mV for a 15 us fall), and gate area on rise
-lengthens τ. Offset cancellation, or a bound on how long the sequencer honours RISING, would
-remove the risk. Both change the power sequence of the architecture and are not made here.
+lengthens τ. Offset cancellation would remove the risk.
+
+The sequencer bounds the wait instead. While RISING holds the count short of N_CLAMP, a second
+counter runs, and after N_HOLD = 1,023 cycles the count goes on whatever RISING says. A 1 ms ramp
+needs about half of that, since ALIVE comes only once VDDA is near half its final value. On a die
+whose detector is held high by its offset the taps then settle about 1 ms late, so settle_wake is
+missed there but READY still follows the settling. An Icarus run of seq.sv with RISING stuck high
+released the clamp 1,124.5 us after ALIVE (101.5 + 1,023 cycles), with a 300 us RISING pulse 352 us
+after it, and with RISING low 101 us after it. Offset cancellation stays open in signoff/pending.
 
 Design failures
 ---------------

@@ -123,3 +123,15 @@ iq, tt                 about 19 min                       4,532 points, 161 s
 The sequence keeps its timing. In a scratch deck of the wrapper alone with ALIVE rising at 35 us, CLAMP
 fell at 137.0 us, BOOST at 197.0 us and READY rose at 317.0 us, which is N_CLAMP, N_BOOST and N_READY
 cycles after the two synchroniser cycles.
+
+Step cap of the wake bench
+--------------------------
+
+On the cells with the rebuilt trigger, the reworked receiver and RISING, the wake bench with its 100 ns
+step cap stopped at two corners. At slow_cold the step shrank to nothing at 336.6 us, while START reset the
+trigger. At fast_hot Icarus reported a time reversal at 192 us, the clock edge on which BOOST fell, because
+ngspice rejected an analog step after the co-simulation had already advanced to it, and the shim cannot
+step back. Slower bridge edges (5 ns) did not remove the reversal. A 50 ns cap ran both corners, at about
+700 s of simulator time a corner for a 520 us record with eight runs sharing the cores, and the wake
+record is now 660 us long so that its last 100 us come after the replica delay's disturbance of the
+columns has died away.
