@@ -70,7 +70,7 @@ C_D                                    delay bench   wake bench   note
 27.29 um, steps capped at 20 ns        102.42 us     99.93 us
 26.87 um, zero-state start             99.81 us      100.20 us    first trigger
 26.82 um, rebuilt trigger              101.04 us     103.04 us    receiver reworked
-26.40 um                               DELAYTT       WAKETT
+26.40 um                               98.16 us      100.13 us    wake steps capped at 50 ns
 ====================================== ============= ============ ======================
 
 All are schematic runs at tt.

@@ -37,8 +37,8 @@ with their reasons, which CI prints.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| delay_spread | delay.delay_us | 65.65 to 133.65 us | DTT | DSC | DFH **unmet** |
-| delay_supply | delay.supply_shift_pct | at most 5 % | STT | SSC | SFH |
+| delay_spread | delay.delay_us | 65.65 to 133.65 us | 98.16 | 130.41 | 59.50 **unmet** |
+| delay_supply | delay.supply_shift_pct | at most 5 % | 0.20 | 0.44 | 3.46 |
 | dnl | dnl.worst_lsb | at most 0.5 LSB | 0.030 | 0.050 | 0.245 |
 | tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 3.08 | not judged here | not judged here |
 | settle_wake | wake.settle_us | at most 300 us | 163.2 | 174.1 | 162.2 |
