@@ -59,8 +59,8 @@ Centring
 
 The whole macro is the product, so C_D is centred on the wake bench. At 27.15 x 27.15 um, 1.49% more
 area, the delay bench gave 101.45 us at tt, but the wake bench, after the fixes of the power-down net
-(doc/notes/net-names.rst) and the kick latch below, gave 98.98 us, still short of 99 us. C_D is now
-27.29 x 27.29 um, and the wake bench gives 99.93 us.
+(doc/notes/net-names.rst) and the kick latch below, gave 98.98 us, still short of 99 us. After the zero-state start, the rebuilt trigger and the reworked
+receiver, C_D is 26.40 x 26.40 um, and the wake bench gives 100.13 us.
 
 ====================================== ============= ============ ======================
 C_D                                    delay bench   wake bench   note
