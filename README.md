@@ -69,7 +69,7 @@ Rows of the project's own:
 | rising_fall | rising.rising_fall_us | at most 15 us | 11.90 | 14.79 | 4.86 |
 | replica_match | rmatch.delay_dev_pct, sigma of 30 seeds | at most 3.5 % | 5.17 **unmet** | | |
 | swing_match | rmatch.swing_dev_pct, sigma of 30 seeds | at most 1 % | 1.12 **unmet** | | |
-| boost_residue | residue.landing_pct, 3 sigma of 30 seeds | -10 to 10 % | | -9.46 to 8.77 | |
+| boost_residue | residue.landing_pct, 3 sigma of 30 seeds | -10 to 10 % | | -13.8 to 12.4 **unmet** | |
 
 The dnl, tap_match, hys_shift (fast_hot), start and rising figures were run on the cells as they stood
 in their own blocks, before the blocks were merged; the delay, wake, ramp, iq and rmatch figures were
