@@ -189,3 +189,12 @@ The sigma is close to what the areas give: the boost units against the output un
 12 um2 of PMOS) and the copies against the column diode (45 um2 against 48 um2 of NMOS) contribute about
 2.2% and 2.5%. The bound of 10% therefore holds with little margin, and a larger output unit or more
 copies would be needed for more.
+
+On the merged cells
+-------------------
+
+In the CI run of revision e86b952 (schematic, residue bench, 30 seeds at slow_cold), with the rebuilt
+trigger and the new start-up merged beside the receiver, the landing had a mean of -0.69% and a sigma
+of 4.37%, a 3-sigma span of -13.8 to +12.4%, and boost_residue is missed. The receiver's own run on
+the same seeds had given a sigma of 3.04%. The residue bench's netlist for the receiver and its column
+is the same in both runs, and the cause of the difference was not found.
