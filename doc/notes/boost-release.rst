@@ -196,5 +196,6 @@ On the merged cells
 In the CI run of revision e86b952 (schematic, residue bench, 30 seeds at slow_cold), with the rebuilt
 trigger and the new start-up merged beside the receiver, the landing had a mean of -0.69% and a sigma
 of 4.37%, a 3-sigma span of -13.8 to +12.4%, and boost_residue is missed. The receiver's own run on
-the same seeds had given a sigma of 3.04%. The residue bench's netlist for the receiver and its column
-is the same in both runs, and the cause of the difference was not found.
+the same seeds had given a sigma of 3.04%. The receiver and its column are the same in both runs, but
+the bench also holds the reference and the start-up, whose new devices change the mismatch that each
+seed draws. Whether that alone explains the difference was not checked.
