@@ -30,17 +30,17 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
-Figures are from the schematic (transistor level, no layout extracted), from `signoff sim` runs of the
-final cells at each corner, one bench at a time (`signoff sim signoff/silretinabias.toml BENCH --corner C`).
-The closing CI run on a clean clone repeats every one of them. Unmet rows stand in `signoff/pending`
-with their reasons, which CI prints.
+Figures are from the schematic (transistor level, no layout extracted), from the CI run of revision
+e86b952 on a clean clone (`bash .ci/run`, about 25 minutes on 8 cores), where the later revisions change
+only documents and `signoff/pending`. Unmet rows stand in `signoff/pending` with their reasons, which CI
+prints. That run ended SIGNOFF FAIL only because boost_residue was missed and not yet listed as pending.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | delay_spread | delay.delay_us | 65.65 to 133.65 us | 98.16 | 130.41 | 59.50 **unmet** |
 | delay_supply | delay.supply_shift_pct | at most 5 % | 0.20 | 0.44 | 3.46 |
-| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.030 | 0.050 | 0.245 |
-| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 3.08 | not judged here | not judged here |
+| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.029 | 0.050 | 0.246 |
+| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 2.97 | not judged here | not judged here |
 | settle_wake | wake.settle_us | at most 300 us | 163.2 | 174.1 | 162.2 |
 | ready_wake | wake.ready_margin_us | at least 0 us | 119.8 | 119.9 | 119.8 |
 | main_typical | wake.delay_us | 99 to 101 us | 100.13 | not judged here | not judged here |
@@ -62,7 +62,7 @@ Rows of the project's own:
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| hys_shift | hys.hys_shift_pct | at most 1 % | 0.13 | 0.017 | 0.008 |
+| hys_shift | hys.hys_shift_pct | at most 1 % | 0.13 | 0.19 | 0.011 |
 | alive_time | start.alive_us | at most 20 us | 0.88 | 11.38 | 0.22 |
 | clamp_share | start.clamp_share_pct | 95 to 105 % | 101.53 | 101.96 | 100.94 |
 | vr_law | start.vr_law_pct | at most 0.5 % | 0.36 | 0.34 | 0.73 **unmet** |
@@ -71,9 +71,7 @@ Rows of the project's own:
 | swing_match | rmatch.swing_dev_pct, sigma of 30 seeds | at most 1 % | 1.12 **unmet** | | |
 | boost_residue | residue.landing_pct, 3 sigma of 30 seeds | -10 to 10 % | | -13.8 to 12.4 **unmet** | |
 
-The dnl, tap_match, hys_shift (fast_hot), start and rising figures were run on the cells as they stood
-in their own blocks, before the blocks were merged; the delay, wake, ramp, iq and rmatch figures were
-run on the merged cells. The dnl figure at fast_hot rose from 0.165 to 0.245 LSB with the receiver's
+The dnl figure at fast_hot rose from 0.165 to 0.245 LSB with the receiver's
 rework, because the distribution's NC clamp leaks about 1 nA of its 1.25 nA bias there. A supply-rise
 detector (RISING) holds the taps clamped until a supply ramp ends, so READY follows the columns' settling
 after a 1 ms ramp. Its offset can hold it high on a steady supply on some dies, and the sequencer then
