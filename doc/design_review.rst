@@ -89,7 +89,7 @@ No Failing case                                            Severity  Repair     
 28 The whole macro runs 3% faster than the replica bench   serious   the DC start of the wake bench was the cause; both benches wake and delay benches at tt,
                                                                      start from the zero state on one timing                    doc/notes/delay-centring.rst
                                                                      a 2% gap returned with the rebuilt trigger (pending)
-29 The trigger trips early at fast_hot                     serious   the sense node is compared with the reference diode    delay_spread at fast_hot, droop_pct
+29 The trigger trips early at fast_hot                     serious   the sense node is compared with the reference diode        delay_spread at fast_hot, droop_pct
                                                                      through a PMOS pair, so NMOS leakage cancels; fast_hot
                                                                      is short again since the receiver rework (pending)
 30 The delay does not scale as 1/code                      moderate  the model carries the trip latency and offset              model_delay (later work)
