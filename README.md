@@ -76,7 +76,8 @@ rework, because the distribution's NC clamp leaks about 1 nA of its 1.25 nA bias
 detector (RISING) holds the taps clamped until a supply ramp ends, so READY follows the columns' settling
 after a 1 ms ramp. Its offset can hold it high on a steady supply on some dies, and the sequencer then
 waits 1,023 cycles before it goes on (doc/notes/rising.rst). With PD high at fast_hot the PD pin draws
-161 nA of gate current, against 531 nA before the receiver's clamp rework (doc/notes/pd-gate-load.rst).
+185 nA of gate current and VDDD 961 nA of logic leakage, against 531 nA into PD before the receiver's
+clamp rework (doc/notes/pd-gate-load.rst).
 The code-1 run at slow_cold and the crossing corners are make targets outside CI
 (doc/notes/code1-settling.rst, `make crossings`).
 
