@@ -15,6 +15,12 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 M3 = (30, 0)
 NWELL = (31, 0)
+VIA3 = (49, 0)
+M4 = (50, 0)
+VIA4 = (66, 0)
+M5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPM1 = (126, 0)
 EXTBLOCK = (111, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
 
@@ -87,8 +93,8 @@ class Part:
         self.pins = []
         self.well = False
 
-    def pin(self, net, side, *spots):
-        self.pins.append((net, side, [(snap(x), snap(y)) for x, y in spots]))
+    def pin(self, net, side, *spots, via=True):
+        self.pins.append((net, side, [(snap(x), snap(y)) for x, y in spots], via))
 
     def bbox(self):
         return self.cell.bounding_box()
@@ -111,11 +117,14 @@ def mos(name, kind, w, l, nets, fingers=1):
 
     # gate bar and contact
     bar = (-0.75, -0.45)
+    right = max(r[2] for r in rects(device, ACTIV))
     for x0, x1 in polys:
         box(cell, POLY, x0, bar[0], x1, poly_bottom + 0.01)
-    box(cell, POLY, -0.8, bar[0], polys[-1][1], bar[1])
-    square(cell, CONT, -0.555, -0.6, 0.16)
-    box(cell, M1, -0.8, bar[0], -0.31, bar[1])
+    box(cell, POLY, -0.8, bar[0], right + 0.8, bar[1])
+    pads = [-0.555, right + 0.555]
+    for x in pads:
+        square(cell, CONT, x, -0.6, 0.16)
+        box(cell, M1, x - 0.245, bar[0], x + 0.245, bar[1])
 
     # sources and drains
     lower = (-1.25, -0.95)
@@ -129,7 +138,7 @@ def mos(name, kind, w, l, nets, fingers=1):
     box(cell, M1, drains[0] - 0.15, upper[0], drains[-1] + 0.15, upper[1])
 
     part = Part(name, cell)
-    part.pin(gate, "down", (-0.555, -0.6))
+    part.pin(gate, "down", *[(x, -0.6) for x in pads])
     part.pin(source, "down", *[(x, sum(lower) / 2) for x in sources])
     part.pin(drain, "up", *[(x, sum(upper) / 2) for x in drains])
     part.well = kind == "pmos"
@@ -161,6 +170,43 @@ def strap(name, kind, net, length):
     spots = [(x + 0.5, 0.5) for x in range(0, int(length) - 1, 3)]
     part.pin(net, "up", *spots)
     part.well = kind == "ntap1"
+    return part
+
+
+def landing(cell, x, y, top=M5):
+    """Vias from Metal5 or Metal4 down to a Metal2 pad at (x, y)."""
+    stack = [(VIA4, M4), (VIA3, M3), (VIA2, M2)]
+    if top == M4:
+        stack = stack[1:]
+    for via, metal in stack:
+        square(cell, via, x, y, VIA)
+        square(cell, metal, x, y, 0.42)
+
+
+def mim(name, w, l, nets):
+    """A kit MIM with both plates brought down to Metal2 pads on its lower edge."""
+    plate, bottom = nets
+    device = pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(device))
+    lower = rects(device, M5)[0]
+    upper = rects(device, TOPM1)[0]
+
+    # top plate out to a Metal5 island on the right
+    island = lower[2] + 0.5
+    box(cell, TOPM1, upper[2] - 1.0, upper[1], island + 1.05, upper[1] + 1.7)
+    via_y = upper[1] + 0.85
+    square(cell, TOPVIA1, island + 0.31, via_y, 0.42)
+    square(cell, M5, island + 0.31, via_y, 0.62)
+    landing(cell, island + 0.31, via_y)
+
+    # bottom plate through its margin on the left
+    margin_x = (lower[0] + rects(device, (36, 0))[0][0]) / 2
+    landing(cell, margin_x, via_y)
+
+    part = Part(name, cell)
+    part.pin(plate, "down", (island + 0.31, via_y), via=False)
+    part.pin(bottom, "down", (margin_x, via_y), via=False)
     return part
 
 
@@ -222,34 +268,34 @@ def assemble(name, rows, ports, x_gap=GAP):
             cell.add(gdstk.Reference(tied.cell, (0, snap(above))))
             moved = Part(tied.name, cell)
             moved.well = tied.well
-            for net_name, side, spots in tied.pins:
-                moved.pin(net_name, side, *[(x, y + snap(above)) for x, y in spots])
+            for net_name, side, spots, via in tied.pins:
+                moved.pin(net_name, side, *[(x, y + snap(above)) for x, y in spots], via=via)
             items.append((moved, snap(left)))
         placed.append(items)
 
-    # rows and channel heights
+    # rows and channels; stubs from below land on the lower tracks, stubs from above on the upper ones
     y = 0.0
     channels = []
     row_origin = []
+
+    def sides(items, side):
+        return sorted({net for part, _ in items for net, pin_side, _, _ in part.pins if pin_side == side})
+
     for index, items in enumerate(placed):
-        below = set()
-        if index > 0:
-            below |= {net for part, _ in placed[index - 1] for net, side, _ in part.pins if side == "up"}
-        below |= {net for part, _ in items for net, side, _ in part.pins if side == "down"}
-        nets = sorted(below)
-        channels.append((y, nets))
-        y += 1.2 + len(nets) * TRACK
+        lower = sides(placed[index - 1], "up") if index > 0 else []
+        upper = sides(items, "down")
+        channels.append((y, lower, upper))
+        y += 1.2 + (len(lower) + len(upper)) * TRACK
         bottom = min(part.bbox()[0][1] for part, _ in items)
         height = max(part.bbox()[1][1] for part, _ in items) - bottom
         row_origin.append(y - bottom)
         y += height
-    nets = sorted({net for part, _ in placed[-1] for net, side, _ in part.pins if side == "up"})
-    channels.append((y, nets))
-    y += 1.2 + len(nets) * TRACK
+    channels.append((y, sides(placed[-1], "up"), []))
 
-    def track(channel, net):
-        base, names = channels[channel]
-        return snap(base + 0.6 + TRACK / 2 + names.index(net) * TRACK)
+    def track(channel, net, side):
+        base, lower, upper = channels[channel]
+        slot = lower.index(net) if side == "up" else len(lower) + upper.index(net)
+        return snap(base + 0.6 + TRACK / 2 + slot * TRACK)
 
     # parts, wells and stubs
     stubs = []
@@ -263,11 +309,13 @@ def assemble(name, rows, ports, x_gap=GAP):
                     (x0, y0), (x1, y1) = polygon.bounding_box()
                     wells.append((x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1]))
         for part, dx in items:
-            for net, side, spots in part.pins:
+            for net, side, spots, via in part.pins:
                 channel = index if side == "down" else index + 1
                 choices = [Stub(net, snap(sx + dx), snap(sy + row_origin[index]), channel) for sx, sy in spots]
                 for stub in choices:
-                    stub.track_y = track(channel, net)
+                    stub.via = via
+                for stub in choices:
+                    stub.track_y = track(channel, net, side)
                 stubs.append(choices)
         if wells:
             left = min(w[0] for w in wells)
@@ -286,7 +334,8 @@ def assemble(name, rows, ports, x_gap=GAP):
             raise SystemExit(f"{name}: no room for a stub of {choices[0].net} at x {choices[0].x}")
 
     for stub in chosen:
-        square(top, VIA1, stub.x, stub.y, VIA)
+        if stub.via:
+            square(top, VIA1, stub.x, stub.y, VIA)
         y0, y1 = sorted((stub.y, stub.track_y))
         box(top, M2, stub.x - WIRE / 2, y0 - 0.15, stub.x + WIRE / 2, y1 + 0.15)
         square(top, VIA2, stub.x, stub.track_y, VIA)
@@ -296,21 +345,25 @@ def assemble(name, rows, ports, x_gap=GAP):
     left = min(stub.x for stub in chosen) - 2.0
     spine = {net: snap(left - index * 0.8) for index, net in enumerate(all_nets)}
     reach = {}
-    for channel, (base, names) in enumerate(channels):
-        for net in names:
-            xs = [s.x for s in chosen if s.net == net and s.track_y == track(channel, net)]
+    for channel, (base, lower, upper) in enumerate(channels):
+        for net, side in [(net, "up") for net in lower] + [(net, "down") for net in upper]:
+            ty = track(channel, net, side)
+            xs = [s.x for s in chosen if s.net == net and s.track_y == ty]
             if not xs:
                 continue
-            ty = track(channel, net)
             box(top, M3, spine[net] - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
             square(top, VIA2, spine[net], ty, VIA)
             reach.setdefault(net, []).append(ty)
     for net, ys in reach.items():
         box(top, M2, spine[net] - WIRE / 2, min(ys) - 0.4, spine[net] + WIRE / 2, max(ys) + 0.4)
 
-    # port labels on the spines
+    # port labels on the spines, and a lone pad for a port that nothing inside uses
     for port in ports:
         net = port.lower()
+        if net not in reach:
+            spine[net] = snap(left - len(spine) * 0.8)
+            reach[net] = [channels[0][0] + 0.6]
+            box(top, M2, spine[net] - WIRE / 2, reach[net][0] - 0.4, spine[net] + WIRE / 2, reach[net][0] + 0.4)
         ys = reach[net]
         ly = snap((min(ys) + max(ys)) / 2)
         box(top, PIN[M2], spine[net] - WIRE / 2, ly - 0.3, spine[net] + WIRE / 2, ly + 0.3)
@@ -384,10 +437,65 @@ def ref():
     return assemble("ref", layout_rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "LB"])
 
 
+def startup():
+    size = {
+        "xckick": (8.0, 8.0), "xcprimed": (2.6, 2.6), "xcarmed": (3.65, 3.65),
+        "xcsenseb": (3.65, 3.65), "xcsense": (3.65, 3.65),
+        "xmkr": (0.15, 2.0), "xmkoff": (1.25, 4.0), "xmkl": (0.15, 6.0), "xminj": (2.0, 0.5),
+        "xmkin": (0.15, 2.0), "xmkip": (0.15, 2.0),
+        "xmpr": (0.15, 2.0), "xmpc": (1.25, 0.5), "xman": (0.5, 0.5), "xmap": (0.15, 4.0),
+        "xmru": (1.25, 4.0), "xmrc": (1.25, 1.0), "xmrs": (0.5, 40.0),
+        "xmrd": (0.15, 2.0), "xmrk": (0.15, 2.0), "xmfb": (0.15, 4.0),
+        "xmi1n": (0.15, 0.3), "xmi1p": (0.3, 0.5),
+        "xmo1n": (0.3, 0.5), "xmo2n": (0.3, 0.5), "xmo1p": (0.6, 0.5), "xmo2p": (0.6, 0.5),
+    }
+
+    def n(name, nets):
+        return mos(name, "nmos", *size[name.rstrip("1234") if name.startswith("xmrs") else name], nets)
+
+    def p(name, nets):
+        key = name[:4] if name[:4] in ("xmru", "xmrc") else name
+        return mos(name, "pmos", *size[key], nets)
+
+    rows = []
+
+    # level detector sink, four fingers in series on la
+    rows.append(([n("xmrs1", ("sense", "la", "sk1")), n("xmrs2", ("sk1", "la", "sk2"))], ("ptap1", "vss")))
+    rows.append(([n("xmrs3", ("sk2", "la", "sk3")), n("xmrs4", ("sk3", "la", "vss"))], ("ptap1", "vss")))
+
+    # small nmos
+    rows.append(([n("xmkr", ("kickb", "pd", "la")), n("xmpr", ("primed", "pd", "la")),
+                  n("xmrd", ("sense", "pd", "la")), n("xmrk", ("sense", "armed", "la")),
+                  n("xmkin", ("kick", "kickb", "vss")), n("xman", ("armed", "primed", "vss")),
+                  n("xmi1n", ("senseb", "sense", "vss")), n("xmo1n", ("alive", "senseb", "vss")),
+                  n("xmo2n", ("alive", "pd", "vss"))], ("ptap1", "vss")))
+
+    # replica units and the kick release
+    rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd")) for i in range(1, 6)] +
+                 [p("xmkoff", ("kickb", "pb", "vdd"))], ("ntap1", "vdd")))
+    rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru")) for i in range(1, 6)] +
+                 [p("xmpc", ("primed", "pb", "vdd")), p("xminj", ("vss", "kickb", "pc"))], ("ntap1", "vdd")))
+
+    # small pmos
+    rows.append(([p("xmkl", ("kickb", "kick", "vdd")), p("xmkip", ("kick", "kickb", "vdd")),
+                  p("xmap", ("armed", "primed", "vdd")), p("xmfb", ("sense", "senseb", "ru")),
+                  p("xmi1p", ("senseb", "sense", "vdd")), p("xmo1p", ("nor1", "pd", "vdd")),
+                  p("xmo2p", ("alive", "senseb", "nor1"))], ("ntap1", "vdd")))
+
+    # capacitors, top plate first
+    rows.append(([mim("xckick", *size["xckick"], ("kickb", "vss")),
+                  mim("xcprimed", *size["xcprimed"], ("primed", "vss")),
+                  mim("xcarmed", *size["xcarmed"], ("vdd", "armed")),
+                  mim("xcsenseb", *size["xcsenseb"], ("vdd", "senseb")),
+                  mim("xcsense", *size["xcsense"], ("sense", "vss"))], None))
+
+    return assemble("startup", rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "ALIVE"])
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    cells = {"ref": ref}
+    cells = {"ref": ref, "startup": startup}
     for name in (sys.argv[2:] or cells):
         top = cells[name]()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
