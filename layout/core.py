@@ -492,10 +492,65 @@ def startup():
     return assemble("startup", rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "ALIVE"])
 
 
+def rx():
+    size = {
+        "xd": (0.3, 20.0), "xcd": (2.0, 1.0), "xo": (0.3, 20.0), "xco": (2.0, 1.0),
+        "xtap": (1.0, 0.5), "xdump": (0.3, 0.5),
+        "xbu": (0.3, 9.8, 15), "xbs": (0.3, 0.5), "xbp": (0.15, 20.0, 15),
+        "xbn": (0.15, 0.13), "xbc": (0.15, 0.13),
+        "xpdn": (0.15, 0.13), "xpdp": (0.3, 1.0), "xclamp": (0.3, 1.0),
+    }
+    units = 5
+
+    def p(name, key, nets, fingers=1):
+        return mos(name, "pmos", *size[key][:2], nets, fingers)
+
+    def n(name, key, nets, fingers=1):
+        return mos(name, "nmos", *size[key][:2], nets, fingers)
+
+    rows = []
+
+    # pixel copies, split over two rows
+    wb, lb, mb = size["xbp"]
+    half = (mb + 1) // 2
+    rows.append(([n("xbp_a", "xbp", ("copy", "tap", "vss"), half)], ("ptap1", "vss")))
+    rows.append(([n("xbp_b", "xbp", ("copy", "tap", "vss"), mb - half)], ("ptap1", "vss")))
+
+    # copy switch and line clamp driver
+    rows.append(([n("xbn0", "xbn", ("tap", "boost", "bn0")), n("xbn1", "xbn", ("bn0", "boost", "bn1")),
+                  n("xbn2", "xbn", ("bn1", "boost", "bn")), n("xbc", "xbc", ("bn", "clampb", "copy")),
+                  n("xpdn", "xpdn", ("pdb", "pd", "vss"))], ("ptap1", "vss")))
+
+    # column diode and output unit, each unit's two fingers mirrored about the middle
+    order = [f"xd{i}" for i in range(units)] + ["xo"]
+    drain = {f"xd{i}": f"sd{i}" for i in range(units)}
+    drain["xo"] = "so"
+    for row, suffix, names in ((0, "a", order), (1, "b", order[::-1])):
+        parts = [dummy(f"xdd{row}l", "pmos", *size["xd"], "vdd")]
+        parts += [p(name + suffix, name[:2], (drain[name], "line", "vdd")) for name in names]
+        parts.append(dummy(f"xdd{row}r", "pmos", *size["xd"], "vdd"))
+        rows.append((parts, ("ntap1", "vdd")))
+
+    # cascodes, tap clamp and line clamp
+    rows.append(([p(f"xcd{i}", "xcd", ("line", "pc", f"sd{i}")) for i in range(units)] +
+                 [p("xco", "xco", ("x", "pc", "so")), p("xtap", "xtap", ("tap", "clamp", "x")),
+                  p("xdump", "xdump", ("vss", "clampb", "x")), p("xbs", "xbs", ("copy", "boostb", "xb")),
+                  p("xpdp", "xpdp", ("pdb", "pd", "vdd")), p("xclamp", "xclamp", ("line", "pdb", "vdd"))],
+                 ("ntap1", "vdd")))
+
+    # boost units beside the diode
+    wu, lu, mu = size["xbu"]
+    half = (mu + 1) // 2
+    rows.append(([p("xbu_a", "xbu", ("xb", "line", "vdd"), half),
+                  p("xbu_b", "xbu", ("xb", "line", "vdd"), mu - half)], ("ntap1", "vdd")))
+
+    return assemble("rx", rows, ["VDD", "VSS", "LINE", "PB", "PC", "CLAMP", "CLAMPB", "BOOST", "BOOSTB", "PD", "TAP"])
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    cells = {"ref": ref, "startup": startup}
+    cells = {"ref": ref, "startup": startup, "rx": rx}
     for name in (sys.argv[2:] or cells):
         top = cells[name]()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
