@@ -31,8 +31,9 @@ CACHE = "build/gds/pcell"
 GRID = 0.005
 VIA = 0.19
 WIRE = 0.3
-TRACK = 0.7
-GAP = 2.0
+TRACK = 0.6
+GAP = 1.0
+MARGIN = 0.4
 
 
 def snap(value):
@@ -247,7 +248,24 @@ def clash(a, b):
     return a0 - 0.15 - 0.22 < b1 + 0.15 and b0 - 0.15 - 0.22 < a1 + 0.15
 
 
+class Crowded(Exception):
+    pass
+
+
 def assemble(name, rows, ports, x_gap=GAP):
+    """Place rows bottom up, and split a channel's tracks by side wherever its stubs cannot pass."""
+    split = set()
+    while True:
+        try:
+            return place(name, rows, ports, x_gap, split)
+        except Crowded as crowded:
+            channel = crowded.args[0]
+            if channel in split:
+                raise SystemExit(f"{name}: no room for a stub in channel {channel}")
+            split.add(channel)
+
+
+def place(name, rows, ports, x_gap, split):
     """Place rows bottom up, give each channel one track a net, and join each net's tracks on a spine."""
     top = gdstk.Cell(name)
     placed = []
@@ -284,8 +302,10 @@ def assemble(name, rows, ports, x_gap=GAP):
     for index, items in enumerate(placed):
         lower = sides(placed[index - 1], "up") if index > 0 else []
         upper = sides(items, "down")
+        if index not in split:
+            lower, upper = sorted(set(lower) | set(upper)), []
         channels.append((y, lower, upper))
-        y += 1.2 + (len(lower) + len(upper)) * TRACK
+        y += 2 * MARGIN + (len(lower) + len(upper)) * TRACK
         bottom = min(part.bbox()[0][1] for part, _ in items)
         height = max(part.bbox()[1][1] for part, _ in items) - bottom
         row_origin.append(y - bottom)
@@ -294,8 +314,8 @@ def assemble(name, rows, ports, x_gap=GAP):
 
     def track(channel, net, side):
         base, lower, upper = channels[channel]
-        slot = lower.index(net) if side == "up" else len(lower) + upper.index(net)
-        return snap(base + 0.6 + TRACK / 2 + slot * TRACK)
+        slot = lower.index(net) if side == "up" or channel not in split else len(lower) + upper.index(net)
+        return snap(base + MARGIN + TRACK / 2 + slot * TRACK)
 
     # parts, wells and stubs
     stubs = []
@@ -316,6 +336,8 @@ def assemble(name, rows, ports, x_gap=GAP):
                     stub.via = via
                 for stub in choices:
                     stub.track_y = track(channel, net, side)
+                for stub in choices:
+                    stub.channel = channel
                 stubs.append(choices)
         if wells:
             left = min(w[0] for w in wells)
@@ -331,7 +353,7 @@ def assemble(name, rows, ports, x_gap=GAP):
                 chosen.append(stub)
                 break
         else:
-            raise SystemExit(f"{name}: no room for a stub of {choices[0].net} at x {choices[0].x}")
+            raise Crowded(choices[0].channel)
 
     for stub in chosen:
         if stub.via:
