@@ -52,8 +52,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_CELLS := ref startup rx
 
 layout:
-	$(PYTHON) layout/core.py build/gds $(LAYOUT_CELLS)
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/core.py build/gds $(LAYOUT_CELLS)
 
-# doc/core.png is drawn by KLayout's LayoutView (layout/picture.py) from build/gds/ref.gds
+# doc/core.png: the three drawn cells side by side, rendered by KLayout (layout/picture.py) with the kit's layer colours
 layout-png: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/ref.gds doc/core.png 640
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_CELLS:%=build/gds/%.gds) doc/core.png 800

@@ -15,6 +15,7 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 M3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 VIA3 = (49, 0)
 M4 = (50, 0)
 VIA4 = (66, 0)
@@ -22,7 +23,7 @@ M5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPM1 = (126, 0)
 EXTBLOCK = (111, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2)}
+PIN_M2 = (10, 2)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
@@ -63,8 +64,8 @@ def rects(cell, layer):
 _pcells = {}
 
 
+# one PCell a KLayout run, kept in build/gds/pcell; its own pin shapes are dropped
 def pcell(name, **params):
-    """Draw one kit PCell through KLayout and return its shapes, pins and labels removed."""
     key = name + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
     key = key.replace(".", "p")
     if key in _pcells:
@@ -85,7 +86,7 @@ def pcell(name, **params):
     return cell
 
 
-# parts: one device with its wiring, its pins and its outline
+# parts: a device with its own wiring and the spots where its nets may leave on Metal2
 
 class Part:
     def __init__(self, name, cell):
@@ -101,8 +102,8 @@ class Part:
         return self.cell.bounding_box()
 
 
+# gate bar and sources below, drains above
 def mos(name, kind, w, l, nets, fingers=1):
-    """A kit MOS with its fingers joined: gate bar and pad below, sources below, drains above."""
     drain, gate, source = nets
     device = pcell(kind, w=f"{w * fingers:g}u", ws=f"{w:g}u", l=f"{l:g}u", ng=str(fingers))
     cell = gdstk.Cell(name)
@@ -110,13 +111,12 @@ def mos(name, kind, w, l, nets, fingers=1):
     top = max(r[3] for r in rects(device, ACTIV))
     contacts = rects(device, CONT)
     strips = sorted({round((r[0] + r[2]) / 2, 3) for r in contacts})
-    polys = [r for r in rects(device, POLY)]
-    polys = sorted({(r[0], r[2]) for r in polys})
+    polys = sorted({(r[0], r[2]) for r in rects(device, POLY)})
     poly_bottom = min(r[1] for r in rects(device, POLY))
     poly_top = max(r[3] for r in rects(device, POLY))
     assert len(strips) == fingers + 1 and len(polys) == fingers, (name, strips, polys)
 
-    # gate bar and contact
+    # gate bar, contacted at both ends
     bar = (-0.75, -0.45)
     right = max(r[2] for r in rects(device, ACTIV))
     for x0, x1 in polys:
@@ -151,19 +151,8 @@ def dummy(name, kind, w, l, rail):
     return mos(name, kind, w, l, (rail, rail, rail))
 
 
-def tap(name, kind, net, height):
-    device = pcell(kind, w="1u", l=f"{max(height, 1.0):g}u")
-    cell = gdstk.Cell(name)
-    cell.add(gdstk.Reference(device))
-    part = Part(name, cell)
-    metal = rects(device, M1)[0]
-    part.pin(net, "down", (0.5, metal[1] + 0.2))
-    part.well = kind == "ntap1"
-    return part
-
-
+# a tap turned along the row, 1 um wide, so that every device lies within a few um of its tie
 def strap(name, kind, net, length):
-    """A kit tap turned along a row, so that no device sits far from its tie."""
     device = pcell(kind, w="1u", l=f"{snap(length):g}u")
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(device, (snap(length), 0), rotation=1.5707963267948966))
@@ -174,18 +163,14 @@ def strap(name, kind, net, length):
     return part
 
 
-def landing(cell, x, y, top=M5):
-    """Vias from Metal5 or Metal4 down to a Metal2 pad at (x, y)."""
-    stack = [(VIA4, M4), (VIA3, M3), (VIA2, M2)]
-    if top == M4:
-        stack = stack[1:]
-    for via, metal in stack:
+def landing(cell, x, y):
+    for via, metal in [(VIA4, M4), (VIA3, M3), (VIA2, M2)]:
         square(cell, via, x, y, VIA)
         square(cell, metal, x, y, 0.42)
 
 
+# both plates come down to Metal2 near the lower edge
 def mim(name, w, l, nets):
-    """A kit MIM with both plates brought down to Metal2 pads on its lower edge."""
     plate, bottom = nets
     device = pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
     cell = gdstk.Cell(name)
@@ -202,7 +187,7 @@ def mim(name, w, l, nets):
     landing(cell, island + 0.31, via_y)
 
     # bottom plate through its margin on the left
-    margin_x = (lower[0] + rects(device, (36, 0))[0][0]) / 2
+    margin_x = (lower[0] + rects(device, MIM)[0][0]) / 2
     landing(cell, margin_x, via_y)
 
     part = Part(name, cell)
@@ -211,10 +196,14 @@ def mim(name, w, l, nets):
     return part
 
 
-def serpentine(name, kind, w, segment, count, pitch, ends, bulk):
-    """Straight kit resistors in series, joined head to head on Metal1."""
-    device = pcell(kind, w=f"{w:g}u", l=f"{segment:g}u", b="0") if kind == "rhigh" else \
-        pcell(kind, w=f"{w:g}u", l=f"{segment:g}u")
+# straight segments in series, head to head on Metal1, so that no bend enters the length
+def serpentine(name, kind, w, length, count, space, ends):
+    segment = length / count
+    pitch = w + space
+    bends = {"b": "0"} if kind == "rhigh" else {}
+    device = pcell(kind, w=f"{w:g}u", l=f"{segment:g}u", **bends)
+    # Magic's own rhigh lacks EXTBlock and nSD, the PCell's must carry them
+    assert rects(device, EXTBLOCK) and (kind != "rhigh" or rects(device, NSD))
     cell = gdstk.Cell(name)
     heads = sorted(rects(device, M1), key=lambda r: r[1])
     low, high = heads[0], heads[-1]
@@ -235,9 +224,9 @@ def serpentine(name, kind, w, segment, count, pitch, ends, bulk):
 # assembly: rows of parts, channels of Metal3 tracks between rows, Metal2 spines on the left
 
 class Stub:
-    def __init__(self, net, x, y, track_side):
-        self.net, self.x, self.y, self.side = net, x, y, track_side
-        self.track_y = None
+    def __init__(self, net, x, y, channel, track_y, via):
+        self.net, self.x, self.y = net, x, y
+        self.channel, self.track_y, self.via = channel, track_y, via
 
 
 def clash(a, b):
@@ -252,12 +241,12 @@ class Crowded(Exception):
     pass
 
 
-def assemble(name, rows, ports, x_gap=GAP):
-    """Place rows bottom up, and split a channel's tracks by side wherever its stubs cannot pass."""
+# a channel whose stubs from above and below collide gets separate tracks for each side
+def assemble(name, rows, ports):
     split = set()
     while True:
         try:
-            return place(name, rows, ports, x_gap, split)
+            return place(name, rows, ports, split)
         except Crowded as crowded:
             channel = crowded.args[0]
             if channel in split:
@@ -265,8 +254,7 @@ def assemble(name, rows, ports, x_gap=GAP):
             split.add(channel)
 
 
-def place(name, rows, ports, x_gap, split):
-    """Place rows bottom up, give each channel one track a net, and join each net's tracks on a spine."""
+def place(name, rows, ports, split):
     top = gdstk.Cell(name)
     placed = []
     for parts, tie in rows:
@@ -275,7 +263,7 @@ def place(name, rows, ports, x_gap, split):
         for part in parts:
             (x0, y0), (x1, y1) = part.bbox()
             items.append((part, x - x0))
-            x += x1 - x0 + x_gap
+            x += x1 - x0 + GAP
         if tie:
             kind, net = tie
             left = min(part.bbox()[0][0] + dx for part, dx in items)
@@ -291,7 +279,7 @@ def place(name, rows, ports, x_gap, split):
             items.append((moved, snap(left)))
         placed.append(items)
 
-    # rows and channels; stubs from below land on the lower tracks, stubs from above on the upper ones
+    # rows and channels
     y = 0.0
     channels = []
     row_origin = []
@@ -331,14 +319,8 @@ def place(name, rows, ports, x_gap, split):
         for part, dx in items:
             for net, side, spots, via in part.pins:
                 channel = index if side == "down" else index + 1
-                choices = [Stub(net, snap(sx + dx), snap(sy + row_origin[index]), channel) for sx, sy in spots]
-                for stub in choices:
-                    stub.via = via
-                for stub in choices:
-                    stub.track_y = track(channel, net, side)
-                for stub in choices:
-                    stub.channel = channel
-                stubs.append(choices)
+                stubs.append([Stub(net, snap(sx + dx), snap(sy + row_origin[index]), channel,
+                                   track(channel, net, side), via) for sx, sy in spots])
         if wells:
             left = min(w[0] for w in wells)
             right = max(w[2] for w in wells)
@@ -346,6 +328,7 @@ def place(name, rows, ports, x_gap, split):
             high = max(w[3] for w in wells)
             box(top, NWELL, left, low, right, high)
 
+    # stubs with the fewest spots first
     chosen = []
     for choices in sorted(stubs, key=len):
         for stub in choices:
@@ -388,8 +371,8 @@ def place(name, rows, ports, x_gap, split):
             box(top, M2, spine[net] - WIRE / 2, reach[net][0] - 0.4, spine[net] + WIRE / 2, reach[net][0] + 0.4)
         ys = reach[net]
         ly = snap((min(ys) + max(ys)) / 2)
-        box(top, PIN[M2], spine[net] - WIRE / 2, ly - 0.3, spine[net] + WIRE / 2, ly + 0.3)
-        top.add(gdstk.Label(port, (spine[net], ly), layer=PIN[M2][0], texttype=PIN[M2][1]))
+        box(top, PIN_M2, spine[net] - WIRE / 2, ly - 0.3, spine[net] + WIRE / 2, ly + 0.3)
+        top.add(gdstk.Label(port, (spine[net], ly), layer=PIN_M2[0], texttype=PIN_M2[1]))
     return top
 
 
@@ -399,64 +382,64 @@ def ref():
     size = {
         "xm1": (1.25, 4.0, 52), "xm2": (1.25, 4.0, 52),
         "xc1": (1.25, 1.0, 52), "xc2": (1.25, 1.0, 52),
-        "xn1": (0.5, 40.0, 4), "xn2": (0.5, 40.0, 4), "xk": (0.5, 40.0, 1),
+        "xn1": (0.5, 40.0, 4), "xn2": (0.5, 40.0, 4),
+        "xk1": (0.5, 40.0, 1), "xk2": (0.5, 40.0, 1),
         "xpdb": (0.15, 4.0, 1), "xpdc": (0.15, 4.0, 1), "xpdl": (0.15, 10.0, 1),
         "xrhigh": (1.0, 102.0), "xrsil": (0.5, 9200.0),
     }
+    copies = 4
     block = 13
-    w, l, m = size["xm1"]
-    wc, lc, mc = size["xc1"]
-    assert m % block == 0 and size["xm2"] == size["xm1"] and size["xc2"] == size["xc1"]
+    segments = {"xrhigh": 2, "xrsil": 200}
 
-    # common centroid of the pmos pair: xm1 and xc1 blocks where the rows and columns average to the centre
-    rows = 10
+    def device(name, key, kind, nets, fingers=None):
+        w, l, m = size[key]
+        return mos(name, kind, w, l, nets, fingers or m)
+
+    rows = []
+
+    # nmos mirror, the output between the two halves of the diode
+    for name, nets in (("xn1a", ("la", "la", "vss")), ("xn2", ("na", "lb", "vss")), ("xn1b", ("la", "la", "vss"))):
+        rows.append(([device(name, name[:3], "nmos", nets)], ("ptap1", "vss")))
+    rows.append(([device("xk1a", "xk1", "nmos", ("nc", "nc", "la")),
+                  device("xk1b", "xk1", "nmos", ("nc", "nc", "la")),
+                  device("xk2", "xk2", "nmos", ("pc", "nc", "na")),
+                  device("xpdla", "xpdl", "nmos", ("la", "pd", "vss")),
+                  device("xpdlb", "xpdl", "nmos", ("la", "pd", "vss"))], ("ptap1", "vss")))
+
+    # pmos pair, common centroid
+    # xm1 takes four blocks of 13 fingers and the xm2 copies sixteen, in ten rows of two; the xm1 blocks
+    # average to the middle of the array in both directions, and each cascode block follows its mirror block.
     ones = {(1, 0), (8, 1), (4, 1), (5, 0)}
-    assert len(ones) * block == m and rows * 2 - len(ones) == 4 * m // block
-    layout_rows = []
-
-    # nmos mirror and clamps
-    wn, ln, mn = size["xn1"]
-    layout_rows.append(([mos("xn1a", "nmos", wn, ln, ("la", "la", "vss"), mn)], ("ptap1", "vss")))
-    layout_rows.append(([mos("xn2", "nmos", wn, ln, ("na", "lb", "vss"), size["xn2"][2])], ("ptap1", "vss")))
-    layout_rows.append(([mos("xn1b", "nmos", wn, ln, ("la", "la", "vss"), mn)], ("ptap1", "vss")))
-    wk, lk, _ = size["xk"]
-    wp, lp, _ = size["xpdl"]
-    layout_rows.append(([mos("xk1a", "nmos", wk, lk, ("nc", "nc", "la")),
-                        mos("xk1b", "nmos", wk, lk, ("nc", "nc", "la")),
-                        mos("xk2", "nmos", wk, lk, ("pc", "nc", "na")),
-                        mos("xpdla", "nmos", wp, lp, ("la", "pd", "vss")),
-                        mos("xpdlb", "nmos", wp, lp, ("la", "pd", "vss"))], ("ptap1", "vss")))
-
-    # pmos pair and cascodes
-    count = {1: 0, 2: 0}
-    for row in range(rows):
-        parts = [dummy(f"xdm{row}l", "pmos", w, l, "vdd")]
-        cascodes = [dummy(f"xdc{row}l", "pmos", wc, lc, "vdd")]
+    assert size["xm1"][2] == len(ones) * block and copies * size["xm2"][2] == (20 - len(ones)) * block
+    assert size["xc1"][2] == size["xm1"][2] and size["xc2"][2] == size["xm2"][2]
+    count = {"xm1": 0, "xm2": 0}
+    for row in range(10):
+        mirrors = [dummy(f"xdm{row}l", "pmos", *size["xm1"][:2], "vdd")]
+        cascodes = [dummy(f"xdc{row}l", "pmos", *size["xc1"][:2], "vdd")]
         for column in range(2):
-            side = 1 if (row, column) in ones else 2
-            count[side] += 1
-            if side == 1:
-                parts.append(mos(f"xm1_{count[1]}", "pmos", w, l, ("pb", "pb", "vdd"), block))
-                cascodes.append(mos(f"xc1_{count[1]}", "pmos", wc, lc, ("pc", "pc", "pb"), block))
+            if (row, column) in ones:
+                count["xm1"] += 1
+                index = count["xm1"]
+                mirrors.append(device(f"xm1_{index}", "xm1", "pmos", ("pb", "pb", "vdd"), block))
+                cascodes.append(device(f"xc1_{index}", "xc1", "pmos", ("pc", "pc", "pb"), block))
             else:
-                parts.append(mos(f"xm2_{count[2]}", "pmos", w, l, ("d2", "pb", "rtop"), block))
-                cascodes.append(mos(f"xc2_{count[2]}", "pmos", wc, lc, ("nc", "pc", "d2"), block))
-        parts.append(dummy(f"xdm{row}r", "pmos", w, l, "vdd"))
-        cascodes.append(dummy(f"xdc{row}r", "pmos", wc, lc, "vdd"))
-        layout_rows.append((parts + cascodes, ("ntap1", "vdd")))
+                count["xm2"] += 1
+                index = count["xm2"]
+                mirrors.append(device(f"xm2_{index}", "xm2", "pmos", ("d2", "pb", "rtop"), block))
+                cascodes.append(device(f"xc2_{index}", "xc2", "pmos", ("nc", "pc", "d2"), block))
+        mirrors.append(dummy(f"xdm{row}r", "pmos", *size["xm1"][:2], "vdd"))
+        cascodes.append(dummy(f"xdc{row}r", "pmos", *size["xc1"][:2], "vdd"))
+        rows.append((mirrors + cascodes, ("ntap1", "vdd")))
 
-    # power-down clamps of pb and pc
-    wd, ld, _ = size["xpdb"]
-    layout_rows.append(([mos("xpdb", "pmos", wd, ld, ("pb", "pdb", "vdd")),
-                        mos("xpdc", "pmos", wd, ld, ("pc", "pdb", "vdd"))], ("ntap1", "vdd")))
+    # power-down clamps
+    rows.append(([device("xpdb", "xpdb", "pmos", ("pb", "pdb", "vdd")),
+                  device("xpdc", "xpdc", "pmos", ("pc", "pdb", "vdd"))], ("ntap1", "vdd")))
 
     # r_ref
-    wh, lh = size["xrhigh"]
-    ws, ls = size["xrsil"]
-    layout_rows.append(([serpentine("xrhigh", "rhigh", wh, lh / 2, 2, wh + 1.0, ("vdd", "rmid"), "vss"),
-                        serpentine("xrsil", "rsil", ws, ls / 200, 200, ws + 0.3, ("rmid", "rtop"), "vss")], None))
+    rows.append(([serpentine("xrhigh", "rhigh", *size["xrhigh"], segments["xrhigh"], 1.0, ("vdd", "rmid")),
+                  serpentine("xrsil", "rsil", *size["xrsil"], segments["xrsil"], 0.3, ("rmid", "rtop"))], None))
 
-    return assemble("ref", layout_rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "LB"])
+    return assemble("ref", rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "LB"])
 
 
 def startup():
@@ -472,20 +455,21 @@ def startup():
         "xmo1n": (0.3, 0.5), "xmo2n": (0.3, 0.5), "xmo1p": (0.6, 0.5), "xmo2p": (0.6, 0.5),
     }
 
-    def n(name, nets):
-        return mos(name, "nmos", *size[name.rstrip("1234") if name.startswith("xmrs") else name], nets)
+    def n(name, nets, key=None):
+        return mos(name, "nmos", *size[key or name], nets)
 
-    def p(name, nets):
-        key = name[:4] if name[:4] in ("xmru", "xmrc") else name
-        return mos(name, "pmos", *size[key], nets)
+    def p(name, nets, key=None):
+        return mos(name, "pmos", *size[key or name], nets)
 
     rows = []
 
-    # level detector sink, four fingers in series on la
-    rows.append(([n("xmrs1", ("sense", "la", "sk1")), n("xmrs2", ("sk1", "la", "sk2"))], ("ptap1", "vss")))
-    rows.append(([n("xmrs3", ("sk2", "la", "sk3")), n("xmrs4", ("sk3", "la", "vss"))], ("ptap1", "vss")))
+    # level detector sink, four fingers in series
+    rows.append(([n("xmrs1", ("sense", "la", "sk1"), "xmrs"), n("xmrs2", ("sk1", "la", "sk2"), "xmrs")],
+                 ("ptap1", "vss")))
+    rows.append(([n("xmrs3", ("sk2", "la", "sk3"), "xmrs"), n("xmrs4", ("sk3", "la", "vss"), "xmrs")],
+                 ("ptap1", "vss")))
 
-    # small nmos
+    # resets, kick buffer and output nor
     rows.append(([n("xmkr", ("kickb", "pd", "la")), n("xmpr", ("primed", "pd", "la")),
                   n("xmrd", ("sense", "pd", "la")), n("xmrk", ("sense", "armed", "la")),
                   n("xmkin", ("kick", "kickb", "vss")), n("xman", ("armed", "primed", "vss")),
@@ -493,9 +477,9 @@ def startup():
                   n("xmo2n", ("alive", "pd", "vss"))], ("ptap1", "vss")))
 
     # replica units and the kick release
-    rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd")) for i in range(1, 6)] +
+    rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd"), "xmru") for i in range(1, 6)] +
                  [p("xmkoff", ("kickb", "pb", "vdd"))], ("ntap1", "vdd")))
-    rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru")) for i in range(1, 6)] +
+    rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru"), "xmrc") for i in range(1, 6)] +
                  [p("xmpc", ("primed", "pb", "vdd")), p("xminj", ("vss", "kickb", "pc"))], ("ntap1", "vdd")))
 
     # small pmos
@@ -518,53 +502,49 @@ def rx():
     size = {
         "xd": (0.3, 20.0), "xcd": (2.0, 1.0), "xo": (0.3, 20.0), "xco": (2.0, 1.0),
         "xtap": (1.0, 0.5), "xdump": (0.3, 0.5),
-        "xbu": (0.3, 9.8, 15), "xbs": (0.3, 0.5), "xbp": (0.15, 20.0, 15),
+        "xbu": (0.3, 9.8), "xbs": (0.3, 0.5), "xbp": (0.15, 20.0),
         "xbn": (0.15, 0.13), "xbc": (0.15, 0.13),
         "xpdn": (0.15, 0.13), "xpdp": (0.3, 1.0), "xclamp": (0.3, 1.0),
     }
     units = 5
+    boost = 15
+    pixels = 15
 
-    def p(name, key, nets, fingers=1):
-        return mos(name, "pmos", *size[key][:2], nets, fingers)
+    def n(name, nets, key=None, fingers=1):
+        return mos(name, "nmos", *size[key or name], nets, fingers)
 
-    def n(name, key, nets, fingers=1):
-        return mos(name, "nmos", *size[key][:2], nets, fingers)
+    def p(name, nets, key=None, fingers=1):
+        return mos(name, "pmos", *size[key or name], nets, fingers)
 
     rows = []
 
-    # pixel copies, split over two rows
-    wb, lb, mb = size["xbp"]
-    half = (mb + 1) // 2
-    rows.append(([n("xbp_a", "xbp", ("copy", "tap", "vss"), half)], ("ptap1", "vss")))
-    rows.append(([n("xbp_b", "xbp", ("copy", "tap", "vss"), mb - half)], ("ptap1", "vss")))
+    # pixel copies in two rows
+    rows.append(([n("xbp_a", ("copy", "tap", "vss"), "xbp", (pixels + 1) // 2)], ("ptap1", "vss")))
+    rows.append(([n("xbp_b", ("copy", "tap", "vss"), "xbp", pixels // 2)], ("ptap1", "vss")))
 
-    # copy switch and line clamp driver
-    rows.append(([n("xbn0", "xbn", ("tap", "boost", "bn0")), n("xbn1", "xbn", ("bn0", "boost", "bn1")),
-                  n("xbn2", "xbn", ("bn1", "boost", "bn")), n("xbc", "xbc", ("bn", "clampb", "copy")),
-                  n("xpdn", "xpdn", ("pdb", "pd", "vss"))], ("ptap1", "vss")))
+    # copy switch and power-down inverter
+    rows.append(([n("xbn0", ("tap", "boost", "bn0"), "xbn"), n("xbn1", ("bn0", "boost", "bn1"), "xbn"),
+                  n("xbn2", ("bn1", "boost", "bn"), "xbn"), n("xbc", ("bn", "clampb", "copy")),
+                  n("xpdn", ("pdb", "pd", "vss"))], ("ptap1", "vss")))
 
-    # column diode and output unit, each unit's two fingers mirrored about the middle
-    order = [f"xd{i}" for i in range(units)] + ["xo"]
-    drain = {f"xd{i}": f"sd{i}" for i in range(units)}
-    drain["xo"] = "so"
+    # column diode and output unit
+    # each unit's two fingers sit mirrored about the middle of two rows, so every unit shares one centroid
+    order = [(f"xd{i}", "xd", f"sd{i}") for i in range(units)] + [("xo", "xo", "so")]
     for row, suffix, names in ((0, "a", order), (1, "b", order[::-1])):
-        parts = [dummy(f"xdd{row}l", "pmos", *size["xd"], "vdd")]
-        parts += [p(name + suffix, name[:2], (drain[name], "line", "vdd")) for name in names]
-        parts.append(dummy(f"xdd{row}r", "pmos", *size["xd"], "vdd"))
-        rows.append((parts, ("ntap1", "vdd")))
+        fingers = [dummy(f"xdd{row}l", "pmos", *size["xd"], "vdd")]
+        fingers += [p(name + suffix, (drain, "line", "vdd"), key) for name, key, drain in names]
+        fingers.append(dummy(f"xdd{row}r", "pmos", *size["xd"], "vdd"))
+        rows.append((fingers, ("ntap1", "vdd")))
 
     # cascodes, tap clamp and line clamp
-    rows.append(([p(f"xcd{i}", "xcd", ("line", "pc", f"sd{i}")) for i in range(units)] +
-                 [p("xco", "xco", ("x", "pc", "so")), p("xtap", "xtap", ("tap", "clamp", "x")),
-                  p("xdump", "xdump", ("vss", "clampb", "x")), p("xbs", "xbs", ("copy", "boostb", "xb")),
-                  p("xpdp", "xpdp", ("pdb", "pd", "vdd")), p("xclamp", "xclamp", ("line", "pdb", "vdd"))],
-                 ("ntap1", "vdd")))
+    rows.append(([p(f"xcd{i}", ("line", "pc", f"sd{i}"), "xcd") for i in range(units)] +
+                 [p("xco", ("x", "pc", "so")), p("xtap", ("tap", "clamp", "x")),
+                  p("xdump", ("vss", "clampb", "x")), p("xbs", ("copy", "boostb", "xb")),
+                  p("xpdp", ("pdb", "pd", "vdd")), p("xclamp", ("line", "pdb", "vdd"))], ("ntap1", "vdd")))
 
-    # boost units beside the diode
-    wu, lu, mu = size["xbu"]
-    half = (mu + 1) // 2
-    rows.append(([p("xbu_a", "xbu", ("xb", "line", "vdd"), half),
-                  p("xbu_b", "xbu", ("xb", "line", "vdd"), mu - half)], ("ntap1", "vdd")))
+    # boost units
+    rows.append(([p("xbu_a", ("xb", "line", "vdd"), "xbu", (boost + 1) // 2),
+                  p("xbu_b", ("xb", "line", "vdd"), "xbu", boost // 2)], ("ntap1", "vdd")))
 
     return assemble("rx", rows, ["VDD", "VSS", "LINE", "PB", "PC", "CLAMP", "CLAMPB", "BOOST", "BOOSTB", "PD", "TAP"])
 

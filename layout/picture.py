@@ -20,7 +20,7 @@ for path in sources:
     box = cell.dbbox()
     row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
     x += box.width() + 10.0
-    text = db.DText(top.name, x - box.width() / 2 - 10.0, -6.0)
+    text = db.DText(top.name, x - box.width() / 2 - 10.0, -8.0)
     text.size = 4.0
     row.shapes(layout.layer(63, 0)).insert(text)
 path = png + ".gds"
@@ -31,6 +31,7 @@ view.load_layout(path, True)
 view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
+view.set_config("grid-visible", "false")
 box = row.dbbox().enlarged(4.0, 10.0)
 height = int(width * box.height() / box.width())
 view.resize(width, height)
