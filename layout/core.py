@@ -26,6 +26,7 @@ EXTBLOCK = (111, 0)
 PIN_M2 = (10, 2)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+CELLS = os.path.join(HERE, "..", "cells")
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 CACHE = "build/gds/pcell"
 
@@ -57,6 +58,33 @@ def rects(cell, layer):
             (x0, y0), (x1, y1) = polygon.bounding_box()
             found.add((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
     return sorted(found)
+
+
+# the size tables against the schematics
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def check(cell, size, counts):
+    found = {}
+    for line in open(os.path.join(CELLS, f"{cell}.sp")):
+        words = line.split("$")[0].split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if not words or not words[0].lower().startswith("x") or "w" not in params:
+            continue
+        name = words[0].lower()
+        key = max((key for key in size if name.startswith(key)), key=len)
+        found[key] = found.get(key, 0) + 1
+        drawn = size[key]
+        wanted = (microns(params["w"]), microns(params["l"]), int(params.get("m", 1)))
+        same = all(abs(a - b) < 1e-6 for a, b in zip(drawn, wanted))
+        if not same or (len(drawn) < 3 and wanted[2] != 1):
+            raise SystemExit(f"{cell}: {name} is w={params['w']} l={params['l']} in the schematic, "
+                             f"the table has {drawn}")
+    for key, count in counts.items():
+        if found.get(key) != count:
+            raise SystemExit(f"{cell}: the schematic has {found.get(key)} of {key}, the script draws {count}")
 
 
 # kit pcells
@@ -390,6 +418,7 @@ def ref():
     copies = 4
     block = 13
     segments = {"xrhigh": 2, "xrsil": 200}
+    check("ref", size, {"xm2": copies, "xc2": copies, "xn1": 2, "xk1": 2, "xpdl": 2})
 
     def device(name, key, kind, nets, fingers=None):
         w, l, m = size[key]
@@ -454,6 +483,8 @@ def startup():
         "xmi1n": (0.15, 0.3), "xmi1p": (0.3, 0.5),
         "xmo1n": (0.3, 0.5), "xmo2n": (0.3, 0.5), "xmo1p": (0.6, 0.5), "xmo2p": (0.6, 0.5),
     }
+    replicas = 5
+    check("startup", size, {"xmru": replicas, "xmrc": replicas, "xmrs": 4})
 
     def n(name, nets, key=None):
         return mos(name, "nmos", *size[key or name], nets)
@@ -477,9 +508,9 @@ def startup():
                   n("xmo2n", ("alive", "pd", "vss"))], ("ptap1", "vss")))
 
     # replica units and the kick release
-    rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd"), "xmru") for i in range(1, 6)] +
+    rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd"), "xmru") for i in range(1, replicas + 1)] +
                  [p("xmkoff", ("kickb", "pb", "vdd"))], ("ntap1", "vdd")))
-    rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru"), "xmrc") for i in range(1, 6)] +
+    rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru"), "xmrc") for i in range(1, replicas + 1)] +
                  [p("xmpc", ("primed", "pb", "vdd")), p("xminj", ("vss", "kickb", "pc"))], ("ntap1", "vdd")))
 
     # small pmos
@@ -509,6 +540,7 @@ def rx():
     units = 5
     boost = 15
     pixels = 15
+    check("rx", size, {"xd": 2 * units, "xo": 2, "xcd": units, "xbu": boost, "xbp": pixels, "xbn": 3})
 
     def n(name, nets, key=None, fingers=1):
         return mos(name, "nmos", *size[key or name], nets, fingers)
