@@ -7,6 +7,8 @@ one at a time by ``layout/pcell.py`` under ``$PYTHON_EXE`` and kept in ``build/g
 them, adds their wiring and writes ``build/gds/{ref,startup,rx}.gds`` (``make layout``). Each cell's
 function begins with a table of its device sizes, keyed by the schematic's instance names (a family such
 as ``xd`` stands for ``xd0a`` to ``xd4b``), so that a resized schematic needs only that table changed.
+Before drawing, the script compares every width, length and multiplier in the table, and the number of
+instances in each family, with the schematic, and stops on the first difference.
 
 Construction
 ------------
@@ -67,7 +69,7 @@ line clamp share one row, and the copy switch with ``xpdn`` another.
 Results
 -------
 
-``make layout`` and ``signoff run signoff/core.toml --only drc,lvs`` at commit 863f311, with
+``make layout`` and ``signoff run signoff/core.toml --only drc,lvs`` at commit f1cb19f, with
 ``signoff extract signoff/core.toml CELL`` for the match alone. The area is CELL.area_um2 from LVS.
 
 =========  ===============  ==========  =====  ==========================================================
