@@ -10,6 +10,12 @@ as ``xd`` stands for ``xd0a`` to ``xd4b``), so that a resized schematic needs on
 Before drawing, the script compares every width, length and multiplier in the table, and the number of
 instances in each family, with the schematic, and stops on the first difference.
 
+.. figure:: ../core.png
+
+   The drawn GDS of ``ref``, ``startup`` and ``rx``, left to right, from ``make layout-png`` at commit
+   863f311 (KLayout's LayoutView with the kit's layer colours, ``layout/picture.py``). The geometry is
+   unchanged since.
+
 Construction
 ------------
 
