@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: all rtl sizing test clean main code1 crossings layout layout-png
 
-all: rtl sizing
+all: rtl sizing layout
 
 rtl: build/rtl/seq_cells.sp build/rtl/seq_cosim.sp
 

@@ -86,7 +86,4 @@ xpdn pdb PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=
 xpdp pdb PD VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ small load on pd
 xclamp LINE pdb VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ off leak stays below 30 pa
 
-cwire_line LINE VSS 100f
-cwire_x x VSS 5f
-cwire_copy copy VSS 2f
 .ends rx

@@ -79,5 +79,4 @@ xmo2n alive pd vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1
 xmo1p nor1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=2.4u pd=2.4u $ series pair, twice the width
 xmo2p alive senseb nor1 vdd sg13_lv_pmos w=0.6u l=0.5u as=0.18p ad=0.18p ps=2.4u pd=2.4u $ same
 
-cwire_kickb kickb vss 5f
 .ends startup
