@@ -3,9 +3,9 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all rtl sizing test clean main code1 crossings layout layout-png
+.PHONY: all rtl sizing test clean main code1 crossings layout layout-png extract
 
-all: rtl sizing layout
+all: rtl sizing layout extract
 
 rtl: build/rtl/seq_cells.sp build/rtl/seq_cosim.sp
 
@@ -53,6 +53,13 @@ LAYOUT_CELLS := ref startup rx
 
 layout:
 	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) layout/core.py build/gds $(LAYOUT_CELLS)
+
+# the reference's 520 pmos fingers merged into one device per size and nets, which cuts its simulation time
+# about sixtyfold and keeps every extracted capacitor
+extract: layout
+	signoff extract layout/extract.toml ref
+	mkdir -p build/pex
+	$(PYTHON) layout/merge.py build/extracted/ref.spice build/pex/ref.spice
 
 # doc/core.png: the three drawn cells side by side, rendered by KLayout (layout/picture.py) with the kit's layer colours
 layout-png: layout

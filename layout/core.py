@@ -270,11 +270,11 @@ class Crowded(Exception):
 
 
 # a channel whose stubs from above and below collide gets separate tracks for each side
-def assemble(name, rows, ports):
+def assemble(name, rows, ports, pitch=TRACK, first=(), last=()):
     split = set()
     while True:
         try:
-            return place(name, rows, ports, split)
+            return place(name, rows, ports, split, pitch, first, last)
         except Crowded as crowded:
             channel = crowded.args[0]
             if channel in split:
@@ -282,7 +282,7 @@ def assemble(name, rows, ports):
             split.add(channel)
 
 
-def place(name, rows, ports, split):
+def place(name, rows, ports, split, pitch, first, last):
     top = gdstk.Cell(name)
     placed = []
     for parts, tie in rows:
@@ -312,16 +312,24 @@ def place(name, rows, ports, split):
     channels = []
     row_origin = []
 
+    # tracks in name order, except the nets named first and last, which keep to the channel's edges
+    def rank(net):
+        if net in first:
+            return (0, first.index(net), net)
+        if net in last:
+            return (2, last.index(net), net)
+        return (1, 0, net)
+
     def sides(items, side):
-        return sorted({net for part, _ in items for net, pin_side, _, _ in part.pins if pin_side == side})
+        return sorted({net for part, _ in items for net, pin_side, _, _ in part.pins if pin_side == side}, key=rank)
 
     for index, items in enumerate(placed):
         lower = sides(placed[index - 1], "up") if index > 0 else []
         upper = sides(items, "down")
         if index not in split:
-            lower, upper = sorted(set(lower) | set(upper)), []
+            lower, upper = sorted(set(lower) | set(upper), key=rank), []
         channels.append((y, lower, upper))
-        y += 2 * MARGIN + (len(lower) + len(upper)) * TRACK
+        y += 2 * MARGIN + (len(lower) + len(upper)) * pitch
         bottom = min(part.bbox()[0][1] for part, _ in items)
         height = max(part.bbox()[1][1] for part, _ in items) - bottom
         row_origin.append(y - bottom)
@@ -331,7 +339,7 @@ def place(name, rows, ports, split):
     def track(channel, net, side):
         base, lower, upper = channels[channel]
         slot = lower.index(net) if side == "up" or channel not in split else len(lower) + upper.index(net)
-        return snap(base + MARGIN + TRACK / 2 + slot * TRACK)
+        return snap(base + MARGIN + pitch / 2 + slot * pitch)
 
     # parts, wells and stubs
     stubs = []
@@ -374,7 +382,7 @@ def place(name, rows, ports, split):
         square(top, VIA2, stub.x, stub.track_y, VIA)
 
     # tracks and spines
-    all_nets = sorted({stub.net for stub in chosen})
+    all_nets = sorted({stub.net for stub in chosen}, key=rank)
     left = min(stub.x for stub in chosen) - 2.0
     spine = {net: snap(left - index * 0.8) for index, net in enumerate(all_nets)}
     reach = {}
@@ -526,7 +534,11 @@ def startup():
                   mim("xcsenseb", *size["xcsenseb"], ("vdd", "senseb")),
                   mim("xcsense", *size["xcsense"], ("sense", "vss"))], None))
 
-    return assemble("startup", rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "ALIVE"])
+    # The tracks are spread to 1.5 um, and each timer node is kept off the track of the net that it must not
+    # follow. At 0.6 um in name order kickb, primed and sense picked up 10 to 25 fF from their neighbours, which
+    # lifted kickb by 0.18 v as the rail came up, and sense next to senseb slewed with a miller load.
+    return assemble("startup", rows, ["VDD", "VSS", "PD", "PDB", "PB", "PC", "LA", "ALIVE"], pitch=1.5,
+                    first=("sense", "vss", "primed", "la", "kickb"), last=("vdd", "pd", "kick", "senseb"))
 
 
 def rx():

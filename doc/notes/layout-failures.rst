@@ -38,9 +38,5 @@ LVS of ``startup`` and ``rx`` fails with "the schematic holds ideal elements, wh
 ``cells/rx.sp``. These capacitors are the estimated wire loads of the schematics. A drawn cell must
 lose them, because its extracted netlist carries its own wiring.
 
-The cells were not changed here. With the four lines removed from copies of the schematics and a
-temporary configuration pointing at the copies, ``signoff run --only lvs`` passed for all three cells,
-and the netgen match of ``signoff extract``, which leaves the ideal elements out of the committed
-schematics, is unique for each cell. The fix
-is to remove the ``cwire_`` lines from ``cells/startup.sp`` and ``cells/rx.sp``, and to move any that
-the schematic-level benches still need into those benches.
+The four lines were removed from ``cells/startup.sp`` and ``cells/rx.sp`` (commit 72ac012), and LVS
+then passed for all three cells. The macro's own line wires stay in ``cells/silretinabias.sp``.
