@@ -12,7 +12,7 @@ core.wake_pct                                tt        slow_cold fast_hot
 ============================================ ========= ========= =========
 schematic (commit 1d1c0e0)                   98.65     93.83     102.86
 first drawn core, Magic's own netlists       97.78     8.09      105.34
-tracks at 1.5 um in set order (this commit)  98.55     73.32     105.40
+tracks at 1.5 um in set order (d917ae2)     98.55     73.32     105.40
 ============================================ ========= ========= =========
 
 The schematic misses at slow_cold because the column takes about 600 us to charge without BOOST, and while
