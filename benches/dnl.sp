@@ -251,6 +251,9 @@ while channel < 4
   let channel = channel + 1
 end
 
+* tap table for the datasheet's transfer plot, x, y, w and h from code 0 to 31
+print current > dnl_taps.txt
+
 let zero = current[0]*1e12
 let low = current[1]*1e12
 let mid = current[2]*1e12
