@@ -1,4 +1,4 @@
-model transistor replica chain, one delay from the zero state
+model transistor replica chain, two delays from the zero state
 
 .include "@HEADER@"
 .include "@NETLIST@"
