@@ -24,8 +24,8 @@ SECOND_START = 1.5
 
 
 class Bench:
-    def __init__(self, work, header, cells, temp):
-        self.work, self.header, self.cells, self.temp = work, header, cells, temp
+    def __init__(self, work, header, cells):
+        self.work, self.header, self.cells = work, header, cells
         self.seconds = 0.0
 
     def run(self, name, template, fields, figures):
@@ -101,7 +101,8 @@ def mismatch(cells, slope_p, slope_n, temp):
     """Relative delay sigma of one pixel against the row: its sink, its column group's tap and its trigger."""
     unit, column, _ = netlist.replica_pixel(cells)
     pixel = delay.weak_inversion_spread(delay.pelgrom_sigma(AVT_NMOS, unit, column), slope_n, temp)
-    rx_in, rx_out = netlist.mirror(cells["rx"][1], cells["rx"][0][2], cells["rx"][0][-1], "pmos")
+    rx_ports, rx_devices = netlist.cell(cells, "rx")
+    rx_in, rx_out = netlist.mirror(rx_devices, rx_ports[2], rx_ports[-1], "pmos")
     dist_ports, dist_devices = netlist.cell(cells, "dist")
     _, line = netlist.mirror(dist_devices, dist_ports[2], dist_ports[6], "nmos")
     tap = math.hypot(delay.weak_inversion_spread(delay.pelgrom_sigma(AVT_PMOS, rx_in, rx_out), slope_p, temp),
@@ -120,7 +121,7 @@ def main():
     except KeyError as missing:
         raise ModelError(f"{missing} is not set; run the bench through signoff") from None
     cells = netlist.subcircuits(pathlib.Path(cells_file).read_text())
-    bench = Bench(work, header, cells_file, temp)
+    bench = Bench(work, header, cells_file)
 
     # operating point from the zero state
     probes, measures = bias_measures()

@@ -88,7 +88,7 @@ with BJT-Based Silicon Retina and Temporal Zero-Crossing Detector" (Jiang and Wu
 II and Section III-D. A pixel's edge token is delayed by t_D and compared with the token of its neighbour.
 A hit is counted when the delayed token and the neighbour's token overlap. For an edge that moves at the
 speed matched to the mean delay, two tokens of width w overlap when the pixel's delay lies within w of the
-mean. With the pixel delays normal about their mean, the hit fraction over a 32-pixel row is
+mean. With the pixel delays normal about their mean, the expected hit fraction over a 32-pixel row is
 
     erf(w / (sqrt(2) σ)),    σ² = σ_spread² + σ_jitter²
 

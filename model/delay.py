@@ -4,7 +4,6 @@ from dataclasses import dataclass
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SWING_RATIO = 16
-ROW_PIXELS = 32
 
 
 class ModelError(Exception):
