@@ -26,7 +26,7 @@ No Failing case                                            Severity  Repair     
 5  The array pixels never received the swing               serious   VTOP and VBOT are ports, and the replica resets onto the   delay bench and wake bench
                                                                      exported VTOP and trips against the exported VBOT
 6  Passive and transistor extremes pair beyond the         serious   cap_cmim does not follow the transistor corner             crossings run before the corners close
-   locked corners                                                                                                               (later work)
+   locked corners                                                                                                               (make crossings, doc/crossings.rst)
 7  The ramp bench may take 13 to 49 minutes a corner       serious   the whole macro runs the gate-level sequencer through      CI output, doc/notes/sequencer-cpu-time.rst
                                                                      d_cosim, KLU and trtol 7, and the ramp clock starts where
                                                                      the sequencer can see it; the ramp still takes about 45
@@ -35,9 +35,9 @@ No Failing case                                            Severity  Repair     
    20 to 30% long
 9  Always-on DAC units were under-counted                  moderate  the unit is 625 pA                                         quiescent
 10 The rsil section was understated                        moderate  R_ref of 220 to 300 kohm with a 45% rsil section           DRC, LVS and extraction of the drawn core
-                                                                                                                                (later work)
+                                                                                                                                (signoff/core.toml)
 11 A code written while READY is high leaves taps 5% off   moderate  codes are static and set before PD falls                   port table in the README; the sequencer
-   for 340 us                                                                                                                   bench (later work)
+   for 340 us                                                                                                                   bench, logic_bench
 == ======================================================= ========= ========================================================== ==========================================
 
 Second review
@@ -49,16 +49,16 @@ No Failing case                                            Severity  Repair     
 12 An NMOS swing on VSS sits at 0.10 and 0.028 V, and the  serious   PMOS swing diodes on VDDA_SW, C_D to the same rail, PMOS   delay_spread, delay_supply
    delay never ends                                                  trip pair in cist
 13 NMOS diodes at nA sit near V_GS = 0 at fast_hot         serious   pixel device 0.15/20 um, every NMOS diode run at 130 nA/sq dnl at fast_hot, delay at fast_hot
-14 One pixel device in the replica gives 12% delay sigma   serious   replica column diode and sink are 4 x 4 arrays             a 30-seed replica delay row (later work)
+14 One pixel device in the replica gives 12% delay sigma   serious   replica column diode and sink are 4 x 4 arrays             replica_match, 30 seeds (project's own)
 15 A hysteresis current that acts before the trip moves it serious   the HYS tap always runs into its own column string, and a  hys_shift, a row of the project's own
                                                                      copy of it is taken from the trigger's reference only
                                                                      while OUT is high
-16 READY rises at a fixed count while code 1 settles 16    serious   the count advances once every 2^k cycles, k from the       sequencer bench at every k (later work)
-   times slower                                                      smallest nonzero code
+16 READY rises at a fixed count while code 1 settles 16    serious   the count advances once every 2^k cycles, k from the       logic_bench, the sequencer testbench at
+   times slower                                                      smallest nonzero code                                      every k
 17 A final value taken at the end of the record passes a   serious   the final value comes from a static run or from a flat     wake and ramp, tests/test_measure.py
    slow tail                                                         record end, and a record ending outside 5% fails
 18 The reference leaves its law at the corners             serious   the pair runs deep in weak inversion                       vr_ut printed by the start bench
-19 The boost residue outlasts READY on a real die          serious   column diode as a 4 x 4 array, N_READY counts the          colsettle bench, 30 seeds (later work)
+19 The boost residue outlasts READY on a real die          serious   column diode as a 4 x 4 array, N_READY counts the          boost_residue, 30 seeds (project's own)
                                                                      relaxation
 20 Boost units load the rx gate                            moderate  boost units of a quarter of the unit area                  settle_wake at slow_cold
 21 A probe source inside ref                               moderate  the loop comes out on the ports LA and LB                  stability
@@ -92,7 +92,7 @@ No Failing case                                            Severity  Repair     
 29 The trigger trips early at fast_hot                     serious   the sense node is compared with the reference diode        delay_spread at fast_hot, droop_pct
                                                                      through a PMOS pair, so NMOS leakage cancels; fast_hot
                                                                      is short again since the receiver rework (pending)
-30 The delay does not scale as 1/code                      moderate  the model carries the trip latency and offset              model_delay (later work)
+30 The delay does not scale as 1/code                      moderate  the model carries the trip latency and offset              model_delay
 31 The swing's mismatch moves every pixel of a die         moderate  swing devices sized for sigma(dV)/dV of 1% or less         the 30-seed replica delay rows of the
                                                                                                                                 project's own
 32 Power-down current flows into PD and VDDD               moderate  clamp gate area cut, every supply and the PD pin printed   pd bench (vdda_na, vddd_na, pd_pin_na)

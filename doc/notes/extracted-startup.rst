@@ -12,7 +12,7 @@ core.wake_pct                                tt        slow_cold fast_hot
 ============================================ ========= ========= =========
 schematic (commit 1d1c0e0)                   98.65     93.83     102.86
 first drawn core, Magic's own netlists       97.78     8.09      105.34
-tracks at 1.5 um in set order (d917ae2)     98.55     73.32     105.40
+tracks at 1.5 um in set order (d917ae2)      98.55     73.32     105.40
 ============================================ ========= ========= =========
 
 The schematic misses at slow_cold because the column takes about 600 us to charge without BOOST, and while
@@ -25,13 +25,13 @@ On the first drawn start-up every net ran on a Metal3 track at 0.6 um pitch in n
 node lay beside another net for most of the cell's width. The extracted netlist gave the following loads,
 against the few fF of junctions that the schematic's capacitors were sized against.
 
-=========== ============= ============================================= ===================
-Node        schematic cap largest couplings (extracted)                  total (extracted)
-=========== ============= ============================================= ===================
-kickb       96 fF mim     ru 7.1, kick 6.9, PB 5.5, nor1 4.6, VDD 3.6 fF 47 fF
-primed      10 fF mim     sense 13.2, PD 12.8, ru 6.1 fF                 47 fF
-sense       20 fF mim     senseb 12.5, LA 7.1 fF                         78 fF
-=========== ============= ============================================= ===================
+=========== ============= ================================================ ===================
+Node        schematic cap largest couplings (extracted)                      total (extracted)
+=========== ============= ================================================ ===================
+kickb       96 fF mim     ru 7.1, kick 6.9, PB 5.5, nor1 4.6, VDD 3.6 fF   47 fF
+primed      10 fF mim     sense 13.2, PD 12.8, ru 6.1 fF                   47 fF
+sense       20 fF mim     senseb 12.5, LA 7.1 fF                           78 fF
+=========== ============= ================================================ ===================
 
 When PD falls the header lifts the rail to VDD within about 100 ns, and every net that follows the rail
 coupled kickb up to 0.18 V at slow_cold (0.04 V on the schematic). The injector's gate drive fell by the
@@ -52,7 +52,7 @@ the full testbench at three corners where named (extracted, ``build/scratch_core
 Change                                              Result
 =================================================== ==========================================================
 tracks at 1.5 um pitch                              kickb lifted 0.13 V, ALIVE 67 us after PD
-and the injector 6/0.5 um instead of 2/0.5 um        no change (65 us), so the injector's width is not the limit;
+and the injector 6/0.5 um instead of 2/0.5 um       no change (65 us), so the injector's width is not the limit;
                                                     reverted
 and the kick capacitor 192 fF                       kickb 0.08 V, the core settled about 15 us after PD,
                                                     ALIVE 34 us after PD

@@ -39,7 +39,7 @@ receivers).
 Cells                                                 pd_pin_na      vdda_na
 ===================================================== ============== ===========
 rx and dist with 0.15/10 clamps (25b3db5)             531            0.70
-rx with 0.15/0.13, dist with 0.15/10 (71cb047)       161.3          0.70
+rx with 0.15/0.13, dist with 0.15/10 (71cb047)        161.3          0.70
 rx and dist with 0.15/0.13 (not kept)                 117.7          0.70
 ===================================================== ============== ===========
 

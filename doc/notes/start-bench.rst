@@ -31,7 +31,7 @@ startup_wake or startup_ramp, where it would otherwise print nothing.
 alive_share_pct and clamp_share_pct are the wake copy's probe current, as the same share, when ALIVE
 rises and 101 us later. The sequencer's reset is released two clock edges after ALIVE and the clamp
 ends at count 100, so 101 us after ALIVE is the earliest end of the clamp phase. vr_law_pct is
-100·|vr_ut/ln 2 − 1|. iq_na is the supply current of ref, startup and rising at 1.6 ms, after READY,
+100·\|vr_ut/ln 2 − 1\|. iq_na is the supply current of ref, startup and rising at 1.6 ms, after READY,
 with the probe's unit copy taken off, and iq_early_na the same at 395 us, before READY, so their
 difference is the bias of RISING. rising_wake_us is the last fall of RISING after PD falls on the
 wake, or 0 if it never rises. alive_ramp_pct is V_R, as a share of its final value, when ALIVE first
