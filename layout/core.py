@@ -481,8 +481,8 @@ def ref():
 
 def startup():
     size = {
-        "xckick": (8.0, 8.0), "xcprimed": (2.6, 2.6), "xcarmed": (3.65, 3.65),
-        "xcsenseb": (3.65, 3.65), "xcsense": (3.65, 3.65),
+        "xckick": (11.3, 11.3), "xcarmed": (3.65, 3.65),
+        "xcsenseb": (3.65, 3.65),
         "xmkr": (0.15, 2.0), "xmkoff": (1.25, 4.0), "xmkl": (0.15, 6.0), "xminj": (2.0, 0.5),
         "xmkin": (0.15, 2.0), "xmkip": (0.15, 2.0),
         "xmpr": (0.15, 2.0), "xmpc": (1.25, 0.5), "xman": (0.5, 0.5), "xmap": (0.15, 4.0),
@@ -517,7 +517,8 @@ def startup():
 
     # replica units and the kick release
     rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd"), "xmru") for i in range(1, replicas + 1)] +
-                 [p("xmkoff", ("kickb", "pb", "vdd"))], ("ntap1", "vdd")))
+                 [p("xmkoff1", ("kickb", "pb", "vdd"), "xmkoff"), p("xmkoff2", ("kickb", "pb", "vdd"), "xmkoff")],
+                 ("ntap1", "vdd")))
     rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru"), "xmrc") for i in range(1, replicas + 1)] +
                  [p("xmpc", ("primed", "pb", "vdd")), p("xminj", ("vss", "kickb", "pc"))], ("ntap1", "vdd")))
 
@@ -529,10 +530,8 @@ def startup():
 
     # capacitors, top plate first
     rows.append(([mim("xckick", *size["xckick"], ("kickb", "vss")),
-                  mim("xcprimed", *size["xcprimed"], ("primed", "vss")),
                   mim("xcarmed", *size["xcarmed"], ("vdd", "armed")),
-                  mim("xcsenseb", *size["xcsenseb"], ("vdd", "senseb")),
-                  mim("xcsense", *size["xcsense"], ("sense", "vss"))], None))
+                  mim("xcsenseb", *size["xcsenseb"], ("vdd", "senseb"))], None))
 
     # The tracks are spread to 1.5 um, and each timer node is kept off the track of the net that it must not
     # follow. At 0.6 um in name order kickb, primed and sense picked up 10 to 25 fF from their neighbours, which

@@ -13,6 +13,8 @@ core.wake_pct                                tt        slow_cold fast_hot
 schematic (commit 1d1c0e0)                   98.65     93.83     102.86
 first drawn core, Magic's own netlists       97.78     8.09      105.34
 tracks at 1.5 um in set order (d917ae2)      98.55     73.32     105.40
+kick of 192 fF and two units, no capacitor   99.27     79.51     105.89
+on primed or sense (this revision)
 ============================================ ========= ========= =========
 
 The schematic misses at slow_cold because the column takes about 600 us to charge without BOOST, and while
@@ -68,8 +70,21 @@ and no capacitor on sense                           ALIVE 15 us after PD, but th
                                                     (15.59 us) at slow_cold
 =================================================== ==========================================================
 
-The start-up schematic was restored, and the layout keeps the 1.5 um pitch and the set order, which cost
-the cell 5,900 um2. With that layout ALIVE comes 41.6 us after PD at slow_cold, so the extracted start-up
-also misses the project's 20 us alive_time there. A start-up sized for its own extracted loads at every
-corner, with a kick that ends on the core's current rather than on a fixed charge, is the next step. The
-row stays in ``signoff/pending``.
+The start-up schematic was then restored, and the layout kept the 1.5 um pitch and the set order, which
+cost the cell 5,900 um2. With that layout ALIVE came 41.6 us after PD at slow_cold (d917ae2).
+
+Kept design
+-----------
+
+The kick capacitor is 192 fF and two units clear it, so the kick lasts as long as with 96 fF and one unit
+while the coupled charge lifts kickb half as far. primed and sense have no capacitor of their own, because
+their 30 to 40 fF of wiring, mostly to VSS, now hold them. In the probe at slow_cold the core settled 13 us
+after PD and ALIVE came 17 us after PD. The schematic start and rising testbenches at tt, slow_cold and
+fast_hot then met startup_wake (101.66, 103.20, 101.00%), startup_ramp, alive_time (0.56, 5.77, 0.14 us),
+clamp_share (101.51, 102.63, 100.98%) and rising_fall (11.89, 14.93, 4.86 us). vr_law at fast_hot was
+1.054%, the same as with the previous start-up once its wire load on kickb was removed (1.050%), see
+doc/notes/reference.rst.
+
+core_wake still misses at slow_cold, where the column's charge takes the tap current below its final value
+for several hundred microseconds, and by 0.9% at fast_hot, where the tap current is 5.9% over its final
+value 100 us after PD. The row stays in ``signoff/pending``.

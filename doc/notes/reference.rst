@@ -70,6 +70,12 @@ not run again (pm_deg 180 in the revision before). The header drops 2.7 to
 Open points
 -----------
 
+- vr_law_pct at fast_hot rose from 0.73% to 1.05% when the 5 fF wire load of kickb was taken out of the
+  start-up schematic (commit 72ac012), and the start testbench gives the same two figures with reltol
+  1e-6, so the shift is not numerical. The settled V_R moved by 66 uV and the unit current by 0.7% in the
+  wake and ramp copies alike, so some node of the reference or start-up keeps a state from the start-up
+  transient at 1.6 ms. The node has not been found.
+
 - vr_law_pct is 0.73% at fast_hot against the project's 0.5% row (0.36% at
   tt, 0.34% at slow_cold). The fast_hot value is 0.37% below tt, inside the
   1% that the architecture asks. The remaining error lies in the reference.
