@@ -3,7 +3,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all rtl sizing test clean main code1 crossings layout layout-png extract
+.PHONY: all rtl sizing test clean main code1 crossings layout layout-png extract plots
 
 all: rtl sizing layout extract
 
@@ -64,3 +64,12 @@ extract: layout
 # doc/core.png: the three drawn cells side by side, rendered by KLayout (layout/picture.py) with the kit's layer colours
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_CELLS:%=build/gds/%.gds) doc/core.png 800
+
+# outside CI, about 30 minutes of simulator time: doc/wake.png, doc/dac.png and doc/delay.png
+# signoff sim exits 1 when a row is missed, as delay_spread is at fast_hot, so its status is ignored here and
+# doc/plots.py fails on any record or figure that a run did not leave
+plots: rtl
+	-signoff sim signoff/silretinabias.toml wake dnl --corner tt --out build/plots/tt
+	-signoff sim signoff/silretinabias.toml delay --corner tt,slow_cold,fast_hot --out build/plots/corners
+	-signoff sim signoff/silretinabias.toml delay --corner tt --at temp=0,27,70 --out build/plots/temperature
+	$(PYTHON) doc/plots.py build/plots doc
