@@ -30,6 +30,9 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every figure with its source and run, the power-up sequence and the
+operating conditions.
+
 Figures are from the schematic (transistor level, no layout extracted), from the CI run of revision
 e86b952 on a clean clone (`bash .ci/run`, about 25 minutes on 8 cores), where the later revisions change
 only documents and `signoff/pending`. Unmet rows stand in `signoff/pending` with their reasons, which CI
@@ -114,7 +117,7 @@ sequencer stays open in signoff/pending.
 ## Tools
 
 The project needs ngspice with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Yosys (with
-read_slang), Python 3 with numpy and pytest, the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
+read_slang), Python 3 with numpy, pytest and matplotlib (for `make plots`), the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
@@ -123,6 +126,7 @@ whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every 
 ```
 make main    # builds the sequencer netlists and runs the whole-macro wake bench at tt
 make test    # the project's own measurement tests
+make plots   # the datasheet's plots, outside CI
 ```
 
 `bash .ci/run` installs what it uses, builds everything from source, runs `signoff run` on every
