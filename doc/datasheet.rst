@@ -77,8 +77,8 @@ supply ramp                 at most 1 ms with PD low, or any ramp with PD held h
                             supplies are up
 =========================== ==========================================================================
 
-A code that is changed while READY is high reaches its taps within the settling time of the new code, and
-READY does not fall. A PD pulse of any length restarts the whole sequence. Without CLK, READY stays low.
+READY does not fall when a code is changed while it is high, and the taps of the new code are not valid
+until its settling time has passed. A PD pulse of any length restarts the whole sequence. Without CLK, READY stays low.
 
 Power-up sequence
 -----------------
@@ -281,8 +281,8 @@ DACs and taps
 -------------
 
 Each DAC steers 31 current units to its output or to ground, the distribution halves the DAC output onto
-nine lines, and each receiver mirrors its line down 5:1 into its tap. The tap therefore carries 62.5 pA a
-code step at tt, 1 nA at code 16, and the ratio is set by device counts alone.
+nine lines, and each receiver mirrors its line down 5:1 into its tap. The ratio of the tap to the
+reference's unit is therefore set by device counts alone.
 
 .. figure:: dac.png
 
@@ -313,18 +313,19 @@ its cascodes there, and they lose headroom at the top codes (doc/notes/pd-gate-l
 Pixel mirror at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The taps follow the code at fast_hot down to code 1, on top of a 25 pA floor at code 0. The pixels do
+The taps follow the code at fast_hot down to code 1, on top of their floor at code 0. The pixels do
 not. A column diode and its pixel devices form a mirror of lv NMOS devices of 0.15/20 um, and at 70 C on
 the fast corner that mirror leaks. In the model's block runs at fast_hot (revision ac71234, schematic) the
 replica's column diode sat at 43 mV at code 16, below the 3 U_T (88 mV) that a diode needs to be
 saturated, while the replica's pixel sink, a 4 x 4 array of pixel devices, ran at about 1 V of drain
 voltage. With its gate (TAP) held at 0 V the sink alone still drew 0.64 nA from its node, about half
-the code-16 tap, and at code 16 the replica node lost 43.9% more current than the tap delivered. The
+the code-16 tap. The model carries the excess as its offset current I_off (see Delay model). The
 column settling bench gave 197.7 nA for a column's 127 pixel devices at fast_hot and code 16, against
 134.2 nA at tt (revision 71cb047, schematic, doc/notes/boost-release.rst).
 
-The array's pixel current therefore follows the code at fast_hot only at high codes. The lowest code at
-which a pixel's current stays within a given share of its tap has not been simulated.
+At fast_hot the pixel current therefore departs from its tap already at code 16, and the departure grows
+as the code falls, because the leakage does not scale with the tap. The lowest code at which a pixel's
+current stays within a given share of its tap has not been simulated.
 
 Settling against code
 ---------------------
@@ -428,7 +429,7 @@ The model (``model/delay.py``, described in ``doc/model.rst``) writes the delay 
 t_D = C_D ΔV / (I_X + I_off) + t_L and takes its parameters from block simulations at the corner that is
 judged. It also gives the delay spread over a 32-pixel row and the fraction of correlator hits for a pulse
 width equal to the delay sigma. The figures are from ``signoff sim signoff/silretinabias.toml model`` at
-revision ac71234, on the schematic, with C_D of 26.40 x 26.40 um.
+revision ac71234, on the schematic, with the C_D given under Replica delay.
 
 =============================================== ========= ========= =========
 Figure                                          tt        slow_cold fast_hot
@@ -439,11 +440,10 @@ second delay of the transistor chain            97.88 us  130.68 us 59.40 us
 trigger latency t_L                             6.36 us   11.29 us  6.12 us
 offset current I_off as a share of I_X          1.79%     0.82%     43.9%
 delay spread over a row, one sigma              7.03%     7.84%     7.50%
-correlator hits, pulse width equal to the sigma 0.682     0.682     0.682
 =============================================== ========= ========= =========
 
-The agreement with the transistors is the model_delay row, and the jitter estimate is the jitter_stretch
-row. The spread counts the pixel's sink against its column diode, its column's tap and its trigger's
+The correlator hit fraction for a pulse width equal to the delay sigma is 0.682 at all three corners. The
+agreement with the transistors is the model_delay row, and the jitter estimate is the jitter_stretch row. The spread counts the pixel's sink against its column diode, its column's tap and its trigger's
 offset. The matching of the pixel capacitors is outside the macro and not included.
 
 Plots
