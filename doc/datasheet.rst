@@ -245,7 +245,8 @@ Delay against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The delay bench at tt and 1.2 V, X code 16, gave the following on the schematic at revision c874452
-(``signoff sim signoff/silretinabias.toml delay --corner tt --at temp=0,27,70``). supply_shift_pct is the
+(``signoff sim signoff/silretinabias.toml delay --corner tt --at temp=0,27,70``, 345 to 382 s of
+simulator time a temperature). supply_shift_pct is the
 delay's change from 1.08 to 1.32 V at that temperature, and repeat_pct the difference of two
 back-to-back delays.
 
@@ -450,7 +451,7 @@ Plots
 -----
 
 ``make plots`` runs the wake and dnl benches at tt, the delay bench at the three corners and the delay bench
-at tt over 0, 27 and 70 C, about 30 minutes of simulator time outside CI, and draws ``doc/wake.png``,
+at tt over 0, 27 and 70 C, about 50 minutes of simulator time outside CI, and draws ``doc/wake.png``,
 ``doc/dac.png`` and ``doc/delay.png`` with ``doc/plots.py``. Only ``doc/dac.png`` is committed, from the
 run named in its caption. The wake run and the delay run at the three corners have not been made for the
 plots, so ``doc/wake.png`` and ``doc/delay.png`` are not committed.
