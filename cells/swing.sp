@@ -24,9 +24,15 @@ xmst6 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8
 xmst7 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 xmst8 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 
-* bottom sink, 5 na
-xmsb1 VBOT nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmsb2 VBOT nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+* bottom sink, 5 na, four strings of two units
+xmsb1a VBOT nt sb1 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u $ same unit as the bias diode, 154 um2 for the swing's matching
+xmsb1b sb1 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmsb2a VBOT nt sb2 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmsb2b sb2 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmsb3a VBOT nt sb3 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmsb3b sb3 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmsb4a VBOT nt sb4 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmsb4b sb4 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 
 * top diode, w/l 8 at 20 na, two strings of two
 * every swing device is made of 1u long segments, so top, bottom and the trigger's pair share one length.
