@@ -20,9 +20,17 @@ xd4a sd4 LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2
 xd4b sd4 LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xcd4 LINE PC sd4 VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* output unit
-xoa so LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xob so LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* output unit, four strings of two fingers
+* the unit keeps the w/l of a diode unit at four times its area, because its mismatch against the boost
+* units set most of the column's landing.
+xoa so1 LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ 48 um2
+xob so LINE so1 VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xoc so2 LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xod so LINE so2 VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xoe so3 LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xof so LINE so3 VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xog so4 LINE VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xoh so LINE so4 VDD sg13_lv_pmos w=0.3u l=20u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xco x PC so VDD sg13_lv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * tap clamp
