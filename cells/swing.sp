@@ -10,22 +10,51 @@ xmct3 nt PC at3 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1
 xmut4 at4 PB VDD VDD sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
 xmct4 nt PC at4 VDD sg13_lv_pmos w=1.25u l=1u as=0.375p ad=0.375p ps=3.1u pd=3.1u
 
-* nmos sink bias
-xmnd nt nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u $ 130 na/sq at 2.5 na, twenty times the fast_hot floor; 19 um2 a unit for the swing's matching
+* nmos sink bias, two strings of two units
+* every sink and the bias diode are strings of two 0.6/32 units. Strings among single units moved the swing,
+* because a string carries less than one unit of the same w/l at the sinks' v_ds.
+xmnd1a nt nt nd1 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u $ 130 na/sq at 2.5 na, twenty times the fast_hot floor
+xmnd1b nd1 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmnd2a nt nt nd2 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmnd2b nd2 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 
 * top sink, 20 na
 * the replica resets its capacitor straight onto vtop, so this branch runs at sixteen units to recharge 1 pF within the start pulse
-xmst1 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst2 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst3 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst4 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst5 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst6 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst7 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
-xmst8 VTOP nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst1a VTOP nt st1 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst1b st1 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst2a VTOP nt st2 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst2b st2 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst3a VTOP nt st3 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst3b st3 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst4a VTOP nt st4 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst4b st4 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst5a VTOP nt st5 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst5b st5 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst6a VTOP nt st6 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst6b st6 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst7a VTOP nt st7 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst7b st7 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst8a VTOP nt st8 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst8b st8 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst9a VTOP nt st9 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst9b st9 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst10a VTOP nt st10 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst10b st10 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst11a VTOP nt st11 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst11b st11 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst12a VTOP nt st12 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst12b st12 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst13a VTOP nt st13 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst13b st13 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst14a VTOP nt st14 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst14b st14 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst15a VTOP nt st15 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst15b st15 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst16a VTOP nt st16 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
+xmst16b st16 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 
-* bottom sink, 5 na, four strings of two units
-xmsb1a VBOT nt sb1 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u $ same unit as the bias diode, 154 um2 for the swing's matching
+* bottom sink, 5 na
+xmsb1a VBOT nt sb1 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u $ 154 um2, the largest term of the swing's mismatch
 xmsb1b sb1 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 xmsb2a VBOT nt sb2 VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
 xmsb2b sb2 nt VSS VSS sg13_lv_nmos w=0.6u l=32u as=0.18p ad=0.18p ps=2.8u pd=2.8u
