@@ -195,7 +195,64 @@ On the merged cells
 
 In the CI run of revision e86b952 (schematic, residue bench, 30 seeds at slow_cold), with the rebuilt
 trigger and the new start-up merged beside the receiver, the landing had a mean of -0.69% and a sigma
-of 4.37%, a 3-sigma span of -13.8 to +12.4%, and boost_residue is missed. The receiver's own run on
-the same seeds had given a sigma of 3.04%. The receiver and its column are the same in both runs, but
-the bench also holds the reference and the start-up, whose new devices change the mismatch that each
-seed draws. Whether that alone explains the difference was not checked.
+of 4.37%, a 3-sigma span of -13.8 to +12.4%, and boost_residue was missed. The receiver's own run on
+the same seeds had given a sigma of 3.04%.
+
+Cause
+~~~~~
+
+The residue deck of e86b952 was rerun outside ``signoff`` with the same seeds and the kit's mismatch
+switched off (``mm_ok=0``) in chosen blocks (schematic, scratch runs at slow_cold).
+
+================================================ ========== ============== ===============
+Mismatch drawn in                                seeds      landing mean   landing sigma
+================================================ ========== ============== ===============
+every device (reproduces the CI run exactly)     30         -0.69%         4.37%
+lshift, header, ref, startup, dac5, dist only    13         -0.44%         0.32%
+rx and the column only                           21         -0.84%         3.14%
+================================================ ========== ============== ===============
+
+The blocks upstream of the receiver move the landing by a third of a percent, although they move the
+column's final current by about 5%, because the landing is a ratio taken at one corner and a settled
+line. The landing is therefore set by the receiver and its column alone. Its sigma follows from the
+areas, with the boost state at 15/16 of the difference between two ratios: the 15 boost units against
+the output unit (then 2.3% for the output unit of 12 um2, Vt and width, and 1.1% for the boost units)
+and the 15 copies against the 16 column diode devices (2.0% and 1.9%). That gives about 3.5%. The
+3.04% and 4.37% are two draws of that sigma. ngspice takes the mismatch of every device from one
+sequence, so devices added ahead of the receiver change the numbers that the receiver and the column
+receive. The rows above show it: with the upstream mismatch switched off, the receiver and column alone
+gave 3.14% where the upstream blocks add only 0.32%, so their draws had moved. Thirty samples carry
+about 13% of uncertainty on a sigma, and the two figures lie about one and two standard errors on
+either side of 3.5%.
+
+Fix
+~~~
+
+The output unit, the largest term, is now four strings of two 0.3/20 fingers (``xoa`` to ``xoh`` in
+``cells/rx.sp``). Its W/L is that of a diode unit and its area four times as large (48 um2), which
+brings its term from 2.3% to about 1.2%. The boost units, the copies, the diode and the copy switch
+are unchanged. A scratch run of the same deck with only this change gave a landing sigma of 3.03%
+against 4.00% for the same 17 seeds before it.
+
+========== ======== ============= ============== ============== ======================
+Revision   seeds    landing mean  landing sigma  3 sigma span   slowest re-entry
+========== ======== ============= ============== ============== ======================
+e86b952    30       -0.69%        4.37%          -13.8 to +12.4 not recorded
+8f8c74b    30       -1.11%        2.68%          -9.14 to +6.91 37.9 us after BOOST
+========== ======== ============= ============== ============== ======================
+
+The 8f8c74b row is ``signoff sim signoff/silretinabias.toml residue --corner slow_cold`` (schematic),
+and boost_residue and boost_residue_settle are met there. The residue deck holds none of the cells
+changed after 8f8c74b (swing), so the figure holds for the later revisions. The boost state is 2.97%
+above the final value on average and the release step -4.08%.
+
+The output strings also raise the tap by a little, so the replica delay falls by 0.6% at tt and at
+slow_cold (scratch rmatch deck without mismatch, schematic), and the tap term of the replica delay
+falls with the output unit's (doc/notes/swing-matching.rst). The boost units were left at 0.3/9.8,
+so the landing mean stays within 1.2% of zero at slow_cold.
+
+Not run
+~~~~~~~
+
+``colsettle`` and ``dnl`` were not rerun with the new output unit, so the landing at tt and fast_hot and
+the DNL at low codes are not yet confirmed.
