@@ -31,3 +31,11 @@ The copy switch of minimum-length devices no longer leaks from the tap (doc/note
 and the unit areas are unchanged. ``match`` at tt then gives 3.08% (71cb047, 30 seeds, schematic). The
 0.3 um fingers raise the width term of the output unit from 0.67% to 0.94%, which the budget absorbs. Note that a sigma taken from 30
 samples carries about 13% of its own uncertainty.
+
+Output unit of four strings
+---------------------------
+
+The output unit is now four strings of two 0.3/20 fingers (48 um2 at the W/L of a diode unit), to bring
+down the boost residue (doc/notes/boost-release.rst). Its Vt and width terms fall by half, and ``match``
+at tt gives 2.36% (7977b60, 30 seeds, schematic, ``signoff sim signoff/silretinabias.toml match --corner
+tt``) against 2.97% in the CI run of e86b952. The line carries 36 um2 more PMOS gate per receiver.
