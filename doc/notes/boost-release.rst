@@ -254,5 +254,7 @@ so the landing mean stays within 1.2% of zero at slow_cold.
 Not run
 ~~~~~~~
 
-``colsettle`` and ``dnl`` were not rerun with the new output unit, so the landing at tt and fast_hot and
-the DNL at low codes are not yet confirmed.
+With the new output unit (161ecd0, schematic), ``dnl`` at tt gives 0.029 LSB with the X tap at 1.0103 nA
+at code 16, and the whole-macro wake at tt gives settle_wake 163.2 us and ready_wake 119.8 us of margin.
+``colsettle`` was not rerun, and ``dnl`` and ``wake`` were run at tt only, so the landing at tt and
+fast_hot, the DNL at the other corners and settle_wake at slow_cold and fast_hot are not confirmed.
