@@ -123,8 +123,8 @@ def80b5    receiver output unit and swing sinks as 5443f1e, swing       5.45%   
 ========== ============================================================ ======== ======== =========
 
 Both rows are still missed at 8ad118e, the design kept, which holds the rows rerun for it (delay_spread
-and delay_supply at tt and slow_cold, tap_match, dnl at tt, boost_residue, settle_wake and ready_wake at
-tt), while delay_spread at fast_hot stays missed as before and main_typical needs C_D re-centred (see
+and delay_supply at tt and slow_cold, tap_match, dnl and hys_shift at tt, boost_residue, settle_wake and
+ready_wake), while delay_spread at fast_hot stays missed as before and main_typical needs C_D re-centred (see
 below). Its 3.71%
 lies well below what the budget above gives for its sizes (about 5.1%, with the receiver's tap term at
 about 1.5%), so most of the fall from 5.17% is a different draw of the seeds rather than the design.
@@ -194,10 +194,18 @@ kept changes shorten the delay by about 1% at tt and slow_cold and by 0.5% at fa
 to tt ratio is unchanged (1.329) and the fast_hot to tt ratio rises a little (0.606 to 0.610). The
 fast_hot delay stays short of 65.65 us, as it was before.
 
-The whole-macro wake at tt (``signoff sim signoff/silretinabias.toml wake --corner tt``, 161ecd0, which
-has the cells of 8ad118e, schematic) gives a delay of 98.73 us against 100.13 us for e86b952, so
-main_typical (99 to 101 us) is missed at the present C_D, while settle_wake (163.2 us) and ready_wake
-(119.8 us of margin) are met. Re-centring C_D on that bench scales every corner by 1.4%, which puts the
-delay bench near 98.5 us at tt, 130.9 us at slow_cold and 60.0 us at fast_hot (an estimate from the
-figures above, not a run). Against the wake delay the slow_cold delay is then 0.35% longer than for
-e86b952 and the fast_hot delay 0.9% longer.
+The whole-macro wake (``signoff sim signoff/silretinabias.toml wake --corner CORNER`` on the schematic, tt
+at 8ad118e, slow_cold and fast_hot at 161ecd0, which has the same cells) gives:
+
+========== ========== ========== ========== ==============================
+Revision   tt         slow_cold  fast_hot   settle_wake (tt, slow, fast)
+========== ========== ========== ========== ==============================
+e86b952    100.13     132.16     60.54      163.2, 174.1, 162.2 us (CI run)
+8ad118e    98.73      130.14     60.11      163.2, 174.1, 162.2 us
+========== ========== ========== ========== ==============================
+
+ready_wake keeps 119.8 to 119.9 us of margin at every corner. The typical delay of 98.73 us misses
+main_typical (99 to 101 us) at the present C_D, so C_D must be re-centred. The slow_cold to tt ratio of
+the wake falls from 1.320 to 1.318 and the fast_hot to tt ratio rises from 0.605 to 0.609, so once C_D
+is re-centred to 100.13 us at tt the slow_cold delay comes to about 132.0 us and the fast_hot delay to
+about 61.0 us (scaled from these runs, not run).
