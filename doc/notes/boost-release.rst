@@ -254,8 +254,7 @@ so the landing mean stays within 1.2% of zero at slow_cold.
 Not run
 ~~~~~~~
 
-With the new output unit (schematic), ``dnl`` at tt gives 0.029 LSB with the X tap at 1.0103 nA at code 16
-(161ecd0), and the whole-macro wake gives settle_wake of 163.2 us at tt (8ad118e), 174.1 us at slow_cold
+With the new output unit (schematic, 161ecd0), ``dnl`` gives 0.029 LSB at tt (X tap 1.0103 nA at code
+16), 0.050 LSB at slow_cold and 0.249 LSB at fast_hot (0.246 for e86b952), and the whole-macro wake gives settle_wake of 163.2 us at tt (8ad118e), 174.1 us at slow_cold
 and 162.2 us at fast_hot (161ecd0, the same cells), as before, with ready_wake 119.8 to 119.9 us at every
-corner. ``colsettle`` was not rerun and ``dnl`` was run at tt only, so the landing at tt and fast_hot
-and the DNL at the other corners are not confirmed.
+corner. ``colsettle`` was not rerun, so the landing at tt and fast_hot is not confirmed.

@@ -123,8 +123,8 @@ def80b5    receiver output unit and swing sinks as 5443f1e, swing       5.45%   
 ========== ============================================================ ======== ======== =========
 
 Both rows are still missed at 8ad118e, the design kept, which holds the rows rerun for it (delay_spread
-and delay_supply at tt and slow_cold, tap_match, dnl and hys_shift at tt, boost_residue, settle_wake and
-ready_wake), while delay_spread at fast_hot stays missed as before and main_typical needs C_D re-centred (see
+and delay_supply at tt and slow_cold, tap_match, dnl, hys_shift at tt and slow_cold, boost_residue,
+settle_wake and ready_wake), while delay_spread at fast_hot stays missed as before and main_typical needs C_D re-centred (see
 below). Its 3.71%
 lies well below what the budget above gives for its sizes (about 5.1%, with the receiver's tap term at
 about 1.5%), so most of the fall from 5.17% is a different draw of the seeds rather than the design.
@@ -204,7 +204,9 @@ e86b952    100.13     132.16     60.54      163.2, 174.1, 162.2 us (CI run)
 8ad118e    98.73      130.14     60.11      163.2, 174.1, 162.2 us
 ========== ========== ========== ========== ==============================
 
-ready_wake keeps 119.8 to 119.9 us of margin at every corner. The typical delay of 98.73 us misses
+ready_wake keeps 119.8 to 119.9 us of margin at every corner. ``hys`` (161ecd0, schematic) gives
+hys_shift of 0.25% at tt and 0.018% at slow_cold, against 0.13% and 0.19% for e86b952, and was not run
+at fast_hot. The typical delay of 98.73 us misses
 main_typical (99 to 101 us) at the present C_D, so C_D must be re-centred. The slow_cold to tt ratio of
 the wake falls from 1.320 to 1.318 and the fast_hot to tt ratio rises from 0.605 to 0.609, so once C_D
 is re-centred to 100.13 us at tt the slow_cold delay comes to about 132.0 us and the fast_hot delay to
