@@ -15,9 +15,11 @@ xc2b nc pc d2 vdd sg13_lv_pmos w=1.25u l=1u m=52 as=0.375p ad=0.375p ps=3.1u pd=
 xc2c nc pc d2 vdd sg13_lv_pmos w=1.25u l=1u m=52 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ copy of xc1
 xc2d nc pc d2 vdd sg13_lv_pmos w=1.25u l=1u m=52 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ copy of xc1
 
-* r_ref, rsil share cancels the rhigh tc
-xrhigh vdd rmid vss rhigh w=1u l=102u $ 102 squares, 55% of r_ref
-xrsil rmid rtop vss rsil w=0.5u l=9200u $ 18400 squares, 45% of r_ref, 276 kohm in all for 625 pa a unit
+* r_ref, 90% rsil
+* the share leaves r_ref at +2560 ppm/k, so the unit current falls when hot. that offsets the drain leakage
+* of the replica's pixel sink, which shortens the fast_hot delay, and narrows the process spread of r_ref.
+xrhigh vdd rmid vss rhigh w=1u l=18.6u $ 20 squares, 10% of r_ref
+xrsil rmid rtop vss rsil w=0.5u l=18360u $ 35300 squares, 90% of r_ref, 275 kohm in all for 625 pa a unit
 
 * nmos mirror, 2:1 from the r leg into the diode leg
 * stacked diodes give the output the vds of the diode, so the ratio holds where the mirror nears its leakage floor.

@@ -13,7 +13,7 @@ of which can end in a starved or half-settled state without an error.
 
 Both testbenches therefore carry a unit copy of the reference (one
 ``w=1.25u l=4u`` unit with its cascode on PB and PC, into a 0 V source) and a
-copy of R_ref (rhigh 102 squares and rsil 18,400 squares) driven by
+copy of R_ref (rhigh 20 squares and rsil 35,300 squares) driven by
 U_T ln 2 at the run's temperature. The R leg carries 104 unit currents, so the
 current in that copy divided by 104 is the unit current that the law predicts at
 the corner. A figure is printed only while the unit copy stays within 20% of

@@ -12,8 +12,12 @@ with their sources on R_ref, so it runs at half the density. The wells sit on
 VDD, so V_R = U_T ln 2 with no slope factor. Because the R leg's cascodes also
 run at half density, their sources sit V_R below PB and both halves of the
 pair see the same V_SD. An NMOS mirror of stacked diodes returns half of the
-R leg current (65 nA) to the diode leg. R_ref is rhigh 102 squares in series
-with rsil 18,400 squares (45% rsil at 27 C), about 276 kohm.
+R leg current (65 nA) to the diode leg. R_ref is rhigh 20 squares in series
+with rsil 35,300 squares (90% rsil at 27 C), about 275 kohm. A 45% share would
+cancel the two temperature coefficients, but the replica's pixel sink leaks
+0.55 nA at fast_hot and shortened the fast delay by 15%. At 90% R_ref has
++2560 ppm/K, so the unit current falls when hot and rises when cold, which
+holds the delay's corners (doc/notes/replica-trigger.rst).
 
 The loop comes out on LA (the NMOS diode of the R leg) and LB (the gate of the
 2:1 output). The parent ties them and the stability testbench breaks the loop

@@ -95,6 +95,56 @@ from every tap into its copies at fast_hot. The replica tap rose with it, and th
 merged cells, with its zero-state start, gave 101.04, 134.05 and 61.24 us at tt, slow_cold and fast_hot at
 C_D = 26.82 um, a fast ratio of 0.606 against 0.703 before. The earlier ratio had therefore leaned on that
 leak, which lengthened the fast_hot delay. The product R_ref C_D alone gives about 0.72, so part of the
-chain still shortens the fast delay by about 15%, and delay_spread is missed at fast_hot again. The part has
-not been found. Candidates are the trigger's latency, which falls with the faster currents, and leakage
-into VC or out of the swing devices at 70 C.
+chain still shortens the fast delay by about 15%, and delay_spread was missed at fast_hot again. That part
+is the drain leakage of the replica's pixel sink (below).
+
+Spread at fast_hot
+------------------
+
+A scratch copy of the delay bench with 0 V meters in series with the replica's pixel sink, its column
+diode and R_ref (cells of commit a1468de, schematic, first delay) splits the delay as follows. C_D is taken
+from the sink current and the slope of VC 20 to 40 us after START falls.
+
+============================================= =========== =========== ===========
+Probe                                         tt          slow_cold   fast_hot
+============================================= =========== =========== ===========
+R_ref current                                 65.33 nA    49.04 nA    91.82 nA
+replica tap into the column diode             0.987 nA    0.768 nA    1.226 nA
+pixel sink                                    1.015 nA    0.781 nA    1.782 nA
+sink against column diode                     1.028       1.017       1.453
+swing                                         86.5 mV     79.2 mV     98.0 mV
+C_D from sink current and slope               1.082 pF    1.185 pF    0.984 pF
+START falling to VC crossing VBOT             91.77 us    119.15 us   53.32 us
+VC crossing VBOT to OUT                       6.40 us     11.3 us     6.18 us
+delay                                         98.16 us    130.41 us   59.50 us
+============================================= =========== =========== ===========
+
+The pixel sink carries 0.55 nA more than its column diode at fast_hot, and that is what shortens the fast
+delay. The column diode then sits at only 43 mV, where its four devices in series have V_DS well under
+3 U_T, while the sink's drain is near 1 V. In a dc run at fast_hot the same 4 x 4 array of pixel devices
+with its gates at VSS and its drains at 1.05 V leaks 0.63 nA (18 pA at tt), and with 1.25 nA in the
+diode the sink carried 1.79 nA, so the excess is drain leakage of the pixel devices that does not scale
+with the tap. The pixels of the array carry the same leak. The tap itself runs 11.6% under its tt share of
+the R_ref current at fast_hot (3.6% over at slow_cold), which offsets part of it.
+
+The other candidates were ruled out. C_D from the slope follows the cap corner (0.909 and 1.095 of tt),
+so no leakage reaches VC during the ramp beyond the sink. The trigger's latency is 6.2 us at fast_hot
+against 6.4 us at tt, a larger share of the fast delay, so it lengthens the fast end rather than shortening
+it. The swing follows n U_T within 1%.
+
+R_ref is therefore 90% rsil (rhigh 18.6 um and rsil 18,360 um, 274.7 kohm at 27 C). Its temperature
+coefficient of +2560 ppm/K lowers the unit current when hot, against the leak, and rsil's narrower process
+spread does the rest. rhigh is kept as the trim section. The delay at tt is unchanged (98.17 us against
+98.16 us), and the currents at slow_cold rise by 15%.
+
+=========================================================== ==============================================
+Attempt (cells of a1468de with the change named)            Result
+=========================================================== ==============================================
+rsil 79% (rhigh 38 um, rsil 15,800 um), scratch probe       tt 96.25 us, fast_hot 64.03 us, a ratio of
+                                                            0.665, under the 0.669 that 65.65 us needs
+                                                            with the delay bench at 98.2 us
+rsil 89.5% (rhigh 19 um, rsil 17,760 um), scratch probe     fast_hot 65.35 us, slow_cold 115.06 us, with
+                                                            R_ref 2.7% under its old value at 27 C
+rsil 90% at the old R_ref, signoff delay bench              tt 98.17, slow_cold 117.82, fast_hot 66.81 us,
+                                                            kept
+=========================================================== ==============================================
