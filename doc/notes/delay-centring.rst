@@ -71,6 +71,7 @@ C_D                                    delay bench   wake bench   note
 26.87 um, zero-state start             99.81 us      100.20 us    first trigger
 26.82 um, rebuilt trigger              101.04 us     103.04 us    receiver reworked
 26.40 um                               98.16 us      100.13 us    wake steps capped at 50 ns
+26.40 um, R_ref 90% rsil               99.88 us      100.14 us    RISING in delay bench
 ====================================== ============= ============ ======================
 
 All are schematic runs at tt.
@@ -100,5 +101,38 @@ With the rebuilt trigger (doc/notes/replica-trigger.rst) and the reworked receiv
 longer agree. At C_D = 26.82 um, both from the zero state on one timing, the delay bench gave 101.04 us
 and the wake bench 103.04 us at tt, 2.0% apart against the 0.5% allowed. The wake bench's own delay
 taken inside the macro (START's shifted net to the trigger's output, both at half the switched rail) was
-102.94 us, so the level shifters at START and DLY_OUT account for 0.1 us of it. The rest is not found.
-C_D is centred on the wake bench.
+102.94 us, so the level shifters at START and DLY_OUT account for 0.1 us of it. C_D is centred on the
+wake bench.
+
+Cause of the 2%
+---------------
+
+The same probes in both benches at tt (C_D = 26.40 um, R_ref of commit a1468de, schematic), 20 us after
+START falls, put the difference in the taps. The replica tap sat 0.54 mV and the HYS tap 1.08 mV lower in
+the wake bench, PB sat 0.33 mV nearer the switched rail, and VC fell 1.4% slower, while the swing agreed
+within 0.1 mV and the trigger's latency within 0.07 us.
+
+Scratch variants of the delay bench then located it:
+
+======================================================================= ==========
+Variant of the delay bench (tt, schematic, R_ref of a1468de)            delay
+======================================================================= ==========
+as committed                                                            98.16 us
+Y and PW DACs and distribution, 32 receivers with their column loads   98.31 us
+the same, RISING cell with READY at 313 us, CLAMP and BOOST at 133 and  99.88 us
+193 us as in the wake bench
+the same with CLAMP and BOOST at 139 and 199 us                         99.85 us
+RISING cell with READY at 313 us alone                                  99.87 us
+RISING cell with READY at 150 us                                        98.24 us
+wake bench, START to the trigger's output inside the macro              100.04 us
+======================================================================= ==========
+
+The sequencer raises READY 17 us before the wake bench's START, and READY switches off the 57 unit
+copies that the RISING cell runs from PB. The reference dips by 0.4% and recovers within about 90 us, but
+the replica tap, behind the DAC, the distribution and the receiver's slow gate, stays 1.4% low through the
+first delay. The delay bench had no RISING cell. It now carries one with READY at 313 us, the time at
+which the sequencer raises it at tt, and reads 0.26% under the wake bench with the old R_ref (99.87 us
+against 100.13 us). A START that comes soon after READY therefore gives a first delay about 1.7% longer
+than a START after the taps have settled. The delay bench's second delay, 150 us later, shows it as
+repeat_pct, 2.02% at tt and 1.30% at fast_hot against 0.37% and 0.03% before. Moving READY away from
+the start of the first delay needs a change of the RISING cell or of the sequencer, not of the replica.
