@@ -134,5 +134,5 @@ first delay. The delay bench had no RISING cell. It now carries one with READY a
 which the sequencer raises it at tt, and reads 0.26% under the wake bench with the old R_ref (99.87 us
 against 100.13 us). A START that comes soon after READY therefore gives a first delay about 1.7% longer
 than a START after the taps have settled. The delay bench's second delay, 150 us later, shows it as
-repeat_pct, 2.02% at tt and 1.30% at fast_hot against 0.37% and 0.03% before. Moving READY away from
+repeat_pct, 2.02, 2.34 and 1.30% at tt, slow_cold and fast_hot against 0.37, 0.99 and 0.03% before. Moving READY away from
 the start of the first delay needs a change of the RISING cell or of the sequencer, not of the replica.

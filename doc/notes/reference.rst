@@ -71,12 +71,17 @@ the four-finger sink and the hold timer. The loop gain of the reference was
 not run again (pm_deg 180 in the revision before). The header drops 2.7 to
 3.0 mV at 0.5 uA and leaks 0.22 nA at fast_hot with PD high.
 
+With 90% rsil (commit 14b3af9, schematic) the start bench gave vr_law_pct
+0.002, 0.230 and 0.689, alive_us 0.90, 11.36 and 0.22, and clamp_share_pct
+101.49, 101.15 and 101.26 at tt, slow_cold and fast_hot. The stability bench
+gave a loop gain of 0.590, 0.592 and 0.584 (pm_deg 180).
+
 Open points
 -----------
 
-- vr_law_pct is 0.73% at fast_hot against the project's 0.5% row (0.36% at
-  tt, 0.34% at slow_cold). The fast_hot value is 0.37% below tt, inside the
-  1% that the architecture asks. The remaining error lies in the reference.
+- vr_law_pct is 0.69% at fast_hot against the project's 0.5% row (0.73%
+  with 45% rsil). The fast_hot value stays inside the 1% of tt that the
+  architecture asks. The remaining error lies in the reference.
 - The vr_ut result at fast_hot relies on the leakage of the two LA clamps
   offsetting the gate leakage of the R leg's cascodes. The two are different
   mechanisms and only the three signoff corners were run, not the crossings.

@@ -145,6 +145,43 @@ rsil 79% (rhigh 38 um, rsil 15,800 um), scratch probe       tt 96.25 us, fast_ho
                                                             with the delay bench at 98.2 us
 rsil 89.5% (rhigh 19 um, rsil 17,760 um), scratch probe     fast_hot 65.35 us, slow_cold 115.06 us, with
                                                             R_ref 2.7% under its old value at 27 C
-rsil 90% at the old R_ref, signoff delay bench              tt 98.17, slow_cold 117.82, fast_hot 66.81 us,
+rsil 90% at the old R_ref, signoff delay bench at 14b3af9  tt 98.17, slow_cold 117.82, fast_hot 66.81 us,
                                                             kept
 =========================================================== ==============================================
+
+With 90% rsil and the RISING cell in the delay and hys benches (doc/notes/delay-centring.rst), from
+``signoff sim signoff/silretinabias.toml BENCH --corner C`` on the schematic (wake bench at commit 14b3af9,
+delay and hys benches at commit 1e30b1e):
+
+============================ =========== =========== ===========
+Figure                       tt          slow_cold   fast_hot
+============================ =========== =========== ===========
+wake delay_us                100.14      119.45      67.81
+delay bench delay_us         99.88       119.44      67.80
+ratio to tt (wake)           1           1.193       0.677
+supply_shift_pct             0.24        0.44        3.95
+repeat_pct                   2.02        2.34        1.30
+droop_pct                    -0.27       not printed -2.04
+hys_shift_pct                0.16        0.12        0.009
+settle_wake_us               163.2       174.1       162.2
+============================ =========== =========== ===========
+
+Start, stab, iq and dnl do not use the replica benches and ran on the change of R_ref alone (commit
+14b3af9): vr_law_pct 0.002, 0.230 and 0.689 at tt, slow_cold and fast_hot, alive_us 0.90, 11.36 and
+0.22, clamp_share_pct 101.49, 101.15 and 101.26, pm_deg 180 at every corner, iq 0.459 uA at tt, and dnl
+0.282 LSB at fast_hot (0.246 before). The match bench gave tap_match 2.97% at tt, and the rmatch bench
+replica_match 5.19% and swing_match 1.13% (5.17% and 1.12% before).
+
+Two figures moved the wrong way. droop_pct at fast_hot is -2.04, against -1.95 before and a 2% target.
+The leak into VC after the stop, measured with meters on each device at VC (scratch, fast_hot), is 11.0
+pA from VTOP through the two off reset switches, 6.5 pA of gate current from the sense stack and 0.7 pA
+through the stopped sink switch. The lower unit current leaves VTOP 4 mV nearer the rail, and the reset
+switches' leak rose by 10%. The bench scales the rise by a fixed 1.05 pF and 1 nA, and C_D is 0.98 pF at
+fast_hot, so the leak is 1.7% of the 1.06 nA tap. Cutting the reset switches' leak in rdly is the
+candidate for the margin, and was not tried.
+
+repeat_pct now includes the READY transient (doc/notes/delay-centring.rst). Before the bench change it
+was 0.99% at slow_cold with 90% rsil, against 1.14% with 45%.
+
+The fast end now leans on the tap's 11.6% shortfall at fast_hot. A receiver that delivers its full share
+there would shorten the fast delay by an estimated 8% again, so the two must be changed together.
