@@ -114,18 +114,17 @@ within 0.1 mV and the trigger's latency within 0.07 us.
 
 Scratch variants of the delay bench then located it:
 
-======================================================================= ==========
-Variant of the delay bench (tt, schematic, R_ref of a1468de)            delay
-======================================================================= ==========
-as committed                                                            98.16 us
-Y and PW DACs and distribution, 32 receivers with their column loads   98.31 us
-the same, RISING cell with READY at 313 us, CLAMP and BOOST at 133 and  99.88 us
-193 us as in the wake bench
-the same with CLAMP and BOOST at 139 and 199 us                         99.85 us
-RISING cell with READY at 313 us alone                                  99.87 us
-RISING cell with READY at 150 us                                        98.24 us
-wake bench, START to the trigger's output inside the macro              100.04 us
-======================================================================= ==========
+======================================================================== ==========
+Variant of the delay bench (tt, schematic, R_ref of a1468de)             delay
+======================================================================== ==========
+as committed                                                             98.16 us
+Y and PW DACs and distribution, 32 receivers with their column loads     98.31 us
+the same, RISING with READY at 313 us, CLAMP and BOOST at 133, 193 us    99.88 us
+the same with CLAMP and BOOST at 139 and 199 us                          99.85 us
+RISING cell with READY at 313 us alone                                   99.87 us
+RISING cell with READY at 150 us                                         98.24 us
+wake bench, START to the trigger's output inside the macro               100.04 us
+======================================================================== ==========
 
 The sequencer raises READY 17 us before the wake bench's START, and READY switches off the 57 unit
 copies that the RISING cell runs from PB. The reference dips by 0.4% and recovers within about 90 us, but

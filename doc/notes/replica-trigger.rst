@@ -137,17 +137,17 @@ coefficient of +2560 ppm/K lowers the unit current when hot, against the leak, a
 spread does the rest. rhigh is kept as the trim section. The delay at tt is unchanged (98.17 us against
 98.16 us), and the currents at slow_cold rise by 15%.
 
-=========================================================== ==============================================
-Attempt (cells of a1468de with the change named)            Result
-=========================================================== ==============================================
-rsil 79% (rhigh 38 um, rsil 15,800 um), scratch probe       tt 96.25 us, fast_hot 64.03 us, a ratio of
-                                                            0.665, under the 0.669 that 65.65 us needs
-                                                            with the delay bench at 98.2 us
-rsil 89.5% (rhigh 19 um, rsil 17,760 um), scratch probe     fast_hot 65.35 us, slow_cold 115.06 us, with
-                                                            R_ref 2.7% under its old value at 27 C
-rsil 90% at the old R_ref, signoff delay bench at 14b3af9  tt 98.17, slow_cold 117.82, fast_hot 66.81 us,
-                                                            kept
-=========================================================== ==============================================
+============================================================ ==============================================
+Attempt (cells of a1468de with the change named)             Result
+============================================================ ==============================================
+rsil 79% (rhigh 38 um, rsil 15,800 um), scratch probe        tt 96.25 us, fast_hot 64.03 us, a ratio of
+                                                             0.665, under the 0.669 that 65.65 us needs
+                                                             with the delay bench at 98.2 us
+rsil 89.5% (rhigh 19 um, rsil 17,760 um), scratch probe      fast_hot 65.35 us, slow_cold 115.06 us, with
+                                                             R_ref 2.7% under its old value at 27 C
+rsil 90% at the old R_ref, signoff delay bench at 14b3af9    tt 98.17, slow_cold 117.82, fast_hot 66.81 us,
+                                                             kept
+============================================================ ==============================================
 
 With 90% rsil and the RISING cell in the delay and hys benches (doc/notes/delay-centring.rst), from
 ``signoff sim signoff/silretinabias.toml BENCH --corner C`` on the schematic (wake bench at commit 14b3af9,
