@@ -53,7 +53,7 @@ xmsw2 VC CLAMPB VTOP VDD sg13_lv_pmos w=0.3u l=0.15u as=0.09p ad=0.09p ps=1.2u p
 xdecap VDD VSS cap_cmim w=36u l=36u $ 2 pf, twice c_d
 
 * delay capacitor
-xcd VC VDD cap_cmim w=26.40u l=26.40u $ centred on the whole-macro wake bench at tt, trigger latency included
+xcd VC VDD cap_cmim w=26.57u l=26.57u $ centred on the whole-macro wake bench at tt, trigger latency included
 
 cwire_vc VC VSS 5f
 cwire_tap TAP VSS 5f

@@ -3,13 +3,9 @@
 * kick, low while armed
 * kickb holds its level on the capacitor while the rail comes up, so the injector runs on a wake and on a supply ramp alike.
 * only a unit copy of the core current lifts it, so the kick cannot end while the core is off, however low the rail.
-* The capacitor is 192 ff and two units clear it, so the kick lasts as long as with 96 ff and one unit. The drawn
-* cell couples about 15 ff of nets that rise with the rail onto kickb, which lifted it 0.1 v on 96 ff and weakened
-* the injector when slow and cold.
-xckick kickb vss cap_cmim w=11.3u l=11.3u $ 192 ff
+xckick kickb vss cap_cmim w=8u l=8u $ 96 ff against a few ff of gate and junction
 xmkr kickb pd la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ arms the kick in power-down, source on la, see xmrd
-xmkoff1 kickb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit, clears the kick with the core's own current
-xmkoff2 kickb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ unit
+xmkoff kickb pb vdd vdd sg13_lv_pmos w=1.25u l=4u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ one unit, clears the kick with the core's own current
 
 * kickb latched to the rail once past mid-supply
 * without it kickb settles where the injector's off current equals the units, and the injector then feeds about
@@ -27,8 +23,7 @@ xmkip kick kickb vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u p
 * hold timer
 * about eight units of the core current charge primed, so the detector is released a few us after the core
 * conducts and long before the kick ends. primed starts at vss on a wake and on a ramp alike.
-* primed has no capacitor of its own. its 30 ff of wiring, two thirds of it to vss, hold it against the header step
-* through the junction of xmpc, and a further 10 ff of mim delayed alive by 5 us when slow and cold.
+xcprimed primed vss cap_cmim w=2.6u l=2.6u $ 10 ff against the header step through the junction of xmpc
 xmpr primed pd la vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u $ source on la, see xmrd
 xmpc primed pb vdd vdd sg13_lv_pmos w=1.25u l=0.5u as=0.375p ad=0.375p ps=3.1u pd=3.1u $ short, about eight units with one unit of junction
 
@@ -39,10 +34,10 @@ xmap armed primed vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u 
 * levels below the thresholds
 * at the start of a supply ramp every device here is below threshold, and the header lifts the rail by a few
 * hundred mv within tens of us. the capacitors then set the levels, armed and senseb high and sense low, so that
-* junction coupling cannot raise alive. sense needs no capacitor of its own, because its 40 ff of wiring, three
-* quarters of it to vss, hold it low, and a further 20 ff slowed its rise by 6 us when slow and cold.
+* junction coupling cannot raise alive.
 xcarmed vdd armed cap_cmim w=3.65u l=3.65u $ 20 ff
 xcsenseb vdd senseb cap_cmim w=3.65u l=3.65u $ 20 ff
+xcsense sense vss cap_cmim w=3.65u l=3.65u $ 20 ff
 
 * level detector
 * sense is fed by five cascoded replica units at the diode leg's density and sunk by four mirror fingers in series

@@ -421,11 +421,11 @@ def ref():
         "xn1": (0.5, 40.0, 4), "xn2": (0.5, 40.0, 4),
         "xk1": (0.5, 40.0, 1), "xk2": (0.5, 40.0, 1),
         "xpdb": (0.15, 4.0, 1), "xpdc": (0.15, 4.0, 1), "xpdl": (0.15, 10.0, 1),
-        "xrhigh": (1.0, 102.0), "xrsil": (0.5, 9200.0),
+        "xrhigh": (1.0, 18.6), "xrsil": (0.5, 18360.0),
     }
     copies = 4
     block = 13
-    segments = {"xrhigh": 2, "xrsil": 200}
+    segments = {"xrhigh": 2, "xrsil": 240}
     check("ref", size, {"xm2": copies, "xc2": copies, "xn1": 2, "xk1": 2, "xpdl": 2})
 
     def device(name, key, kind, nets, fingers=None):
@@ -481,8 +481,8 @@ def ref():
 
 def startup():
     size = {
-        "xckick": (11.3, 11.3), "xcarmed": (3.65, 3.65),
-        "xcsenseb": (3.65, 3.65),
+        "xckick": (8.0, 8.0), "xcprimed": (2.6, 2.6), "xcarmed": (3.65, 3.65),
+        "xcsenseb": (3.65, 3.65), "xcsense": (3.65, 3.65),
         "xmkr": (0.15, 2.0), "xmkoff": (1.25, 4.0), "xmkl": (0.15, 6.0), "xminj": (2.0, 0.5),
         "xmkin": (0.15, 2.0), "xmkip": (0.15, 2.0),
         "xmpr": (0.15, 2.0), "xmpc": (1.25, 0.5), "xman": (0.5, 0.5), "xmap": (0.15, 4.0),
@@ -517,8 +517,7 @@ def startup():
 
     # replica units and the kick release
     rows.append(([p(f"xmru{i}", ("ru", "pb", "vdd"), "xmru") for i in range(1, replicas + 1)] +
-                 [p("xmkoff1", ("kickb", "pb", "vdd"), "xmkoff"), p("xmkoff2", ("kickb", "pb", "vdd"), "xmkoff")],
-                 ("ntap1", "vdd")))
+                 [p("xmkoff", ("kickb", "pb", "vdd"))], ("ntap1", "vdd")))
     rows.append(([p(f"xmrc{i}", ("sense", "pc", "ru"), "xmrc") for i in range(1, replicas + 1)] +
                  [p("xmpc", ("primed", "pb", "vdd")), p("xminj", ("vss", "kickb", "pc"))], ("ntap1", "vdd")))
 
@@ -530,8 +529,10 @@ def startup():
 
     # capacitors, top plate first
     rows.append(([mim("xckick", *size["xckick"], ("kickb", "vss")),
+                  mim("xcprimed", *size["xcprimed"], ("primed", "vss")),
                   mim("xcarmed", *size["xcarmed"], ("vdd", "armed")),
-                  mim("xcsenseb", *size["xcsenseb"], ("vdd", "senseb"))], None))
+                  mim("xcsenseb", *size["xcsenseb"], ("vdd", "senseb")),
+                  mim("xcsense", *size["xcsense"], ("sense", "vss"))], None))
 
     # The tracks are spread to 1.5 um, and each timer node is kept off the track of the net that it must not
     # follow. At 0.6 um in name order kickb, primed and sense picked up 10 to 25 fF from their neighbours, which
@@ -551,7 +552,8 @@ def rx():
     units = 5
     boost = 15
     pixels = 15
-    check("rx", size, {"xd": 2 * units, "xo": 2, "xcd": units, "xbu": boost, "xbp": pixels, "xbn": 3})
+    strings = 4
+    check("rx", size, {"xd": 2 * units, "xo": 2 * strings, "xcd": units, "xbu": boost, "xbp": pixels, "xbn": 3})
 
     def n(name, nets, key=None, fingers=1):
         return mos(name, "nmos", *size[key or name], nets, fingers)
@@ -571,13 +573,17 @@ def rx():
                   n("xpdn", ("pdb", "pd", "vss"))], ("ptap1", "vss")))
 
     # column diode and output unit
-    # each unit's two fingers sit mirrored about the middle of two rows, so every unit shares one centroid
-    order = [(f"xd{i}", "xd", f"sd{i}") for i in range(units)] + [("xo", "xo", "so")]
-    for row, suffix, names in ((0, "a", order), (1, "b", order[::-1])):
-        fingers = [dummy(f"xdd{row}l", "pmos", *size["xd"], "vdd")]
-        fingers += [p(name + suffix, (drain, "line", "vdd"), key) for name, key, drain in names]
-        fingers.append(dummy(f"xdd{row}r", "pmos", *size["xd"], "vdd"))
-        rows.append((fingers, ("ntap1", "vdd")))
+    # each diode unit's two fingers sit mirrored about the middle of two rows, so every unit shares one
+    # centroid; the output unit's four strings keep their upper fingers in the first row and their lower ones
+    # in the second, at the mirrored end
+    diode = [p(f"xd{i}a", (f"sd{i}", "line", "vdd"), "xd") for i in range(units)]
+    upper = [p(f"xo{'aceg'[i]}", (f"so{i + 1}", "line", "vdd"), "xo") for i in range(strings)]
+    rows.append(([dummy("xdd0l", "pmos", *size["xd"], "vdd")] + diode + upper +
+                 [dummy("xdd0r", "pmos", *size["xd"], "vdd")], ("ntap1", "vdd")))
+    diode = [p(f"xd{i}b", (f"sd{i}", "line", "vdd"), "xd") for i in reversed(range(units))]
+    lower = [p(f"xo{'bdfh'[i]}", ("so", "line", f"so{i + 1}"), "xo") for i in reversed(range(strings))]
+    rows.append(([dummy("xdd1l", "pmos", *size["xd"], "vdd")] + lower + diode +
+                 [dummy("xdd1r", "pmos", *size["xd"], "vdd")], ("ntap1", "vdd")))
 
     # cascodes, tap clamp and line clamp
     rows.append(([p(f"xcd{i}", ("line", "pc", f"sd{i}"), "xcd") for i in range(units)] +

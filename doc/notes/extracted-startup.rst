@@ -73,18 +73,20 @@ and no capacitor on sense                           ALIVE 15 us after PD, but th
 The start-up schematic was then restored, and the layout kept the 1.5 um pitch and the set order, which
 cost the cell 5,900 um2. With that layout ALIVE came 41.6 us after PD at slow_cold (d917ae2).
 
-Kept design
------------
+Kick on 192 fF, reverted
+------------------------
 
-The kick capacitor is 192 fF and two units clear it, so the kick lasts as long as with 96 fF and one unit
-while the coupled charge lifts kickb half as far. primed and sense have no capacitor of their own, because
-their 30 to 40 fF of wiring, mostly to VSS, now hold them. In the probe at slow_cold the core settled 13 us
-after PD and ALIVE came 17 us after PD. The schematic start and rising testbenches at tt, slow_cold and
-fast_hot then met startup_wake (101.66, 103.20, 101.00%), startup_ramp, alive_time (0.56, 5.77, 0.14 us),
-clamp_share (101.51, 102.63, 100.98%) and rising_fall (11.89, 14.93, 4.86 us). vr_law at fast_hot was
-1.054%, the same as with the previous start-up once its wire load on kickb was removed (1.050%), see
-doc/notes/reference.rst.
+A kick capacitor of 192 fF cleared by two units lasts as long as 96 fF with one unit, while the coupled
+charge lifts kickb half as far, and with no capacitor of its own on primed or sense, whose 30 to 40 fF of
+wiring now hold them, the core settled 13 us and ALIVE came 17 us after PD at slow_cold (extracted, commit
+c874452). The schematic start and rising testbenches met every row at the three corners with it
+(startup_wake 101.66, 103.20, 101.00%, alive_time 0.56, 5.77, 0.14 us, clamp_share 101.51, 102.63,
+100.98%, rising_fall 11.89, 14.93, 4.86 us), and core_wake gave 99.27, 79.51 and 105.89%. But the residue
+testbench (30 seeds at slow_cold, schematic, with the receiver and reference of commit 36d8395) stopped
+with "timestep too small" at node pd_d near 88 us on 2 of the 30 seeds, so this start-up was reverted to
+the one of d917ae2.
 
-core_wake still misses at slow_cold, where the column's charge takes the tap current below its final value
-for several hundred microseconds, and by 0.9% at fast_hot, where the tap current is 5.9% over its final
-value 100 us after PD. The row stays in ``signoff/pending``.
+With the reference at 90% rsil (commit 36d8395) and the start-up of d917ae2, the drawn core gives 97.70,
+72.42 and 107.85% at tt, slow_cold and fast_hot. core_wake still misses at slow_cold, where the column's
+charge and the slow extracted start hold the tap current low, and at fast_hot, where the tap current is 7.8%
+over its final value 100 us after PD. The row stays in ``signoff/pending``.
