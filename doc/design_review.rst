@@ -13,7 +13,7 @@ Plan review
 == ======================================================= ========= ========================================================== ==========================================
 No Failing case                                            Severity  Repair                                                     Cover
 == ======================================================= ========= ========================================================== ==========================================
-1  Gate tunnelling of a thin-oxide C_D draws 0.2 to 3 nA   serious   C_D is cap_cmim, R_ref carries about 45% rsil              delay_spread at every corner, droop_pct
+1  Gate tunnelling of a thin-oxide C_D draws 0.2 to 3 nA   serious   C_D is cap_cmim, R_ref carries 90% rsil                    delay_spread at every corner, droop_pct
    against a 1 to 1.6 nA tap at fast_hot                                                                                        printed by the delay bench
 2  The rx output settles long before the column node, so   serious   settling is measured on the 127 pixel devices of each      settle_wake, settle_ramp
    a tap-side measurement hides the column                           column, and BOOST precharges the column
@@ -34,7 +34,7 @@ No Failing case                                            Severity  Repair     
 8  The delay carries n, so a design sized without it is    moderate  C_D is centred by simulation of the whole chain            main_typical
    20 to 30% long
 9  Always-on DAC units were under-counted                  moderate  the unit is 625 pA                                         quiescent
-10 The rsil section was understated                        moderate  R_ref of 220 to 300 kohm with a 45% rsil section           DRC, LVS and extraction of the drawn core
+10 The rsil section was understated                        moderate  R_ref of 220 to 300 kohm with a 90% rsil section           DRC, LVS and extraction of the drawn core
                                                                                                                                 (signoff/core.toml)
 11 A code written while READY is high leaves taps 5% off   moderate  codes are static and set before PD falls                   port table in the README; the sequencer
    for 340 us                                                                                                                   bench, logic_bench

@@ -87,7 +87,8 @@ The code-1 run at slow_cold and the crossing corners are make targets outside CI
 ## Design
 
 The reference is a PMOS-pair beta multiplier in weak inversion whose R_ref is rhigh and rsil in series with
-a 45% rsil share, so that V_R/U_T stays within 1% of its typical value at the corners. Its PMOS unit
+a 90% rsil share. The share's positive temperature coefficient offsets the drain leakage of the replica's
+pixel sink at fast_hot and narrows the process spread of R_ref (doc/notes/replica-trigger.rst). Its PMOS unit
 (1.25/4 um with a 1.25/1 um cascode) carries 625 pA at tt and is copied by every mirror. Each 5-bit DAC
 steers 31 units to its output or to ground, the distribution halves the DAC output onto nine lines, and each
 receiver mirrors its line down 5:1 into a tap. The replica pixel resets its capacitor onto VTOP, discharges
@@ -117,7 +118,10 @@ sequencer stays open in signoff/pending.
 ## Tools
 
 The project needs ngspice with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, Yosys (with
-read_slang), Python 3 with numpy, pytest and matplotlib (for `make plots`), the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits. Only a run
+read_slang), OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (the sequencer's flow, `flow/run.py`),
+KLayout's Python module under `PYTHON_EXE` (the kit's PCells for `layout/core.py`), Python 3 with numpy,
+pytest, gdstk and matplotlib (for `make plots`), the IHP SG13G2 PDK under `PDK_ROOT`, and the sign-off
+command `signoff`, which also runs DRC, LVS (Magic and netgen) and extraction of the drawn core, and judges every figure against the locked limits. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
@@ -127,6 +131,7 @@ whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every 
 make main    # builds the sequencer netlists and runs the whole-macro wake bench at tt
 make test    # the project's own measurement tests
 make plots   # the datasheet's plots, outside CI
+make layout  # draws ref, startup and rx into build/gds; make extract merges the reference's extracted fingers
 ```
 
 `bash .ci/run` installs what it uses, builds everything from source, runs `signoff run` on every
