@@ -125,73 +125,55 @@ taps settle about 1 ms late, and READY still follows the settling. A 1 ms ramp n
 N_HOLD. RISING does not follow slower ramps reliably, which is why a slower supply must be held in
 power-down until it is up (doc/notes/rising.rst).
 
-The start-up was reworked after the CI run of the tables below, with a 192 fF kick cleared by two units
-and without its estimated wire loads. The start and rising testbenches gave the following on the
-schematic at revision c874452 (doc/notes/extracted-startup.rst).
-
-=============== ============ ============ ========
-Row             tt           slow_cold    fast_hot
-=============== ============ ============ ========
-startup_wake, % 101.66       103.20       101.00
-startup_ramp    met          met          met
-alive_time, us  0.56         5.77         0.14
-clamp_share, %  101.51       102.63       100.98
-rising_fall, us 11.89        14.93        4.86
-vr_law, %       not recorded not recorded 1.054
-=============== ============ ============ ========
-
-The startup_ramp figures of that run are not recorded.
-
 Electrical characteristics
 --------------------------
 
 The locked rows are the specification's. Margin is the distance from the worst corner's figure to the
 nearest bound, negative where the row is missed. Unless the Run column says otherwise, the figures come
-from the CI run of revision e86b952 on the schematic (transistor level, no layout extracted). Later
-revisions reworked the start-up and removed the estimated wire loads of the drawn cells, so the tables will
-be replaced by the next complete run. "not judged" marks a corner at which the row is not run.
+from the CI run of revision d0a5392 on a clean clone, on the schematic (transistor level) for every cell
+except where the source says extracted layout. "not judged" marks a corner at which the row is not run.
+In that run the ramp bench stopped with "timestep too small" at tt, so settle_ramp and ready_ramp have no
+tt figure from it (doc/notes/ramp-stall.rst).
 
 Locked rows
 ~~~~~~~~~~~
 
-.. replace this table as a whole from the next CI run
-
 ============ ====================== ================== ============ ========== ========== ================ ================= ===================
 Row          Figure                 Limit              tt           slow_cold  fast_hot   Margin           Source            Run
 ============ ====================== ================== ============ ========== ========== ================ ================= ===================
-delay_spread delay.delay_us         65.65 to 133.65 us 98.16        130.41     59.50      -6.15 us, missed schematic         CI e86b952
-delay_supply delay.supply_shift_pct at most 5 %        0.20         0.44       3.46       1.54 %           schematic         CI e86b952
-dnl          dnl.worst_lsb          at most 0.5 LSB    0.029        0.050      0.246      0.254 LSB        schematic         CI e86b952
-tap_match    match.tap_dev_pct,     at most 4 %        2.97         not judged not judged 1.03 %           schematic         CI e86b952
+delay_spread delay.delay_us         65.65 to 133.65 us 99.68        118.84     68.26      2.61 us          schematic         CI d0a5392
+delay_supply delay.supply_shift_pct at most 5 %        0.21         0.70       4.04       0.96 %           schematic         CI d0a5392
+dnl          dnl.worst_lsb          at most 0.5 LSB    0.029        0.051      0.279      0.221 LSB        schematic         CI d0a5392
+tap_match    match.tap_dev_pct,     at most 4 %        2.36         not judged not judged 1.64 %           schematic         CI d0a5392
              sigma of 30 seeds
-settle_wake  wake.settle_us         at most 300 us     163.2        174.1      162.2      125.9 us         schematic         CI e86b952
-ready_wake   wake.ready_margin_us   at least 0 us      119.8        119.9      119.8      119.8 us         schematic         CI e86b952
-settle_ramp  ramp.settle_us         at most 300 us     74.2         77.0       67.2       223.0 us         schematic         CI e86b952
-ready_ramp   ramp.ready_margin_us   at least 0 us      119.8        120.0      119.8      119.8 us         schematic         CI e86b952
-pd_current   pd.vdda_na             at most 20 nA      not judged   not judged 0.70       19.30 nA         schematic         CI e86b952
-quiescent    iq.vdda_ua             at most 0.5 uA     0.459        not judged not judged 0.041 uA         schematic         CI e86b952
-main_typical wake.delay_us          99 to 101 us       100.13       not judged not judged 0.87 us          schematic         CI e86b952
-main_corners wake.delay_us          65.65 to 133.65 us 100.13       132.16     60.54      -5.11 us, missed schematic         CI e86b952
-stability    stab.pm_deg            at least 45 deg    180          180        180        no crossover,    schematic         CI e86b952
-                                                                                          loop gain 0.59
-startup_wake start.wake_pct         95 to 105 %        101.71       102.80     100.97     2.20 %           schematic         CI e86b952
-startup_ramp start.ramp_pct         95 to 105 %        99.80        98.58      100.36     3.58 %           schematic         CI e86b952
-model_delay  model.delay_error_pct  at most 5 %        1.25         0.84       0.85       3.75 %           model against the model bench ac71234
+settle_wake  wake.settle_us         at most 300 us     163.2        174.1      162.2      126.0 us         schematic         CI d0a5392
+ready_wake   wake.ready_margin_us   at least 0 us      119.8        120.0      119.8      119.8 us         schematic         CI d0a5392
+settle_ramp  ramp.settle_us         at most 300 us     stalled      75.0       68.2       225.0 us         schematic         CI d0a5392
+ready_ramp   ramp.ready_margin_us   at least 0 us      stalled      120.0      119.8      119.8 us         schematic         CI d0a5392
+pd_current   pd.vdda_na             at most 20 nA      not judged   not judged 0.70       19.30 nA         schematic         CI d0a5392
+quiescent    iq.vdda_ua             at most 0.5 uA     0.456        not judged not judged 0.044 uA         schematic         CI d0a5392
+main_typical wake.delay_us          99 to 101 us       99.96        not judged not judged 0.96 us          schematic         CI d0a5392
+main_corners wake.delay_us          65.65 to 133.65 us 99.96        118.82     68.33      2.68 us          schematic         CI d0a5392
+stability    stab.pm_deg            at least 45 deg    180          180        180        no crossover     schematic         CI d0a5392
+startup_wake start.wake_pct         95 to 105 %        101.63       101.52     101.30     3.37 %           schematic         CI d0a5392
+startup_ramp start.ramp_pct         95 to 105 %        99.85        98.92      100.38     3.92 %           schematic         CI d0a5392
+model_delay  model.delay_error_pct  at most 5 %        1.23         0.50       1.05       3.77 %           model against the CI d0a5392
                                                                                                            schematic chain
-logic_bench  seq.failures           0                  0            not judged not judged 0                RTL and gate      seq bench c874452
+logic_bench  seq.failures           0                  0            not judged not judged 0                RTL and gate      CI d0a5392
                                                                                                            netlist, Icarus
-logic_reset  seq.reset_unknowns     0                  0            not judged not judged 0                RTL and gate      seq bench c874452
+logic_reset  seq.reset_unknowns     0                  0            not judged not judged 0                RTL and gate      CI d0a5392
                                                                                                            netlist, Icarus
-flow_setup   flow.setup_slack_ns    at least 0 ns      not recorded                                        routed sequencer  no recorded run
-flow_hold    flow.hold_slack_ns     at least 0 ns      not recorded                                        routed sequencer  no recorded run
-flow_route   flow.route_violations  0                  not recorded                                        routed sequencer  no recorded run
-core_wake    core.wake_pct          95 to 105 %        99.27        79.51      105.89     -15.49 %, missed extracted layout  core bench c874452
+flow_setup   flow.setup_slack_ns    at least 0 ns      798.0        not judged not judged 798.0 ns         routed sequencer  CI d0a5392
+flow_hold    flow.hold_slack_ns     at least 0 ns      0.05         not judged not judged 0.05 ns          routed sequencer  CI d0a5392
+flow_route   flow.route_violations  0                  0            not judged not judged 0                routed sequencer  CI d0a5392
+core_wake    core.wake_pct          95 to 105 %        97.70        72.42      107.85     -22.58 %, missed extracted layout  CI d0a5392
 ============ ====================== ================== ============ ========== ========== ================ ================= ===================
 
 A stability figure of 180 deg means that the loop gain stays below unity at every frequency. The seq
 bench runs the sequencer's self-checking testbench (14,948 checks on each view) with
-``signoff sim signoff/silretinabias.toml seq``. The flow rows have a script (``flow/run.py``) but no
-recorded result.
+``signoff sim signoff/silretinabias.toml seq``. The flow rows come from ``flow/run.py``, which runs the
+stock flow and times the routed sequencer at the slow and fast corners with a 5% derate; the setup slack
+is taken at a 1 MHz clock.
 
 Stretch rows
 ~~~~~~~~~~~~
@@ -201,9 +183,8 @@ Stretch rows are printed and gate nothing.
 ================== ================ ============= ========== ========== ========== ======= ================== ===================
 Row                Figure           Limit         tt         slow_cold  fast_hot   Margin  Source             Run
 ================== ================ ============= ========== ========== ========== ======= ================== ===================
-pd_current_stretch pd.vdda_na       at most 5 nA  not judged not judged as         4.30 nA schematic          CI e86b952
-                                                                        pd_current
-jitter_stretch     model.jitter_pct at most 0.5 % 0.32       0.33       0.28       0.17 %  model, an estimate model bench ac71234
+pd_current_stretch pd.vdda_na       at most 5 nA  not judged not judged 0.70       4.30 nA schematic          CI d0a5392
+jitter_stretch     model.jitter_pct at most 0.5 % 0.32       0.31       0.28       0.18 %  model, an estimate CI d0a5392
                                                                                            from .noise
 ================== ================ ============= ========== ========== ========== ======= ================== ===================
 
@@ -215,50 +196,50 @@ These rows are set in ``signoff/silretinabias.toml`` beside the locked ones.
 ==================== ===================== ============== ========== ============== ========== =============== ========= =============
 Row                  Figure                Limit          tt         slow_cold      fast_hot   Margin          Source    Run
 ==================== ===================== ============== ========== ============== ========== =============== ========= =============
-hys_shift            hys.hys_shift_pct     at most 1 %    0.13       0.19           0.011      0.81 %          schematic CI e86b952
-alive_time           start.alive_us        at most 20 us  0.88       11.38          0.22       8.62 us         schematic CI e86b952
-clamp_share          start.clamp_share_pct 95 to 105 %    101.53     101.96         100.94     3.04 %          schematic CI e86b952
-vr_law               start.vr_law_pct      at most 0.5 %  0.36       0.34           0.73       -0.23 %, missed schematic CI e86b952
-rising_fall          rising.rising_fall_us at most 15 us  11.90      14.79          4.86       0.21 us         schematic CI e86b952
-replica_match        rmatch.delay_dev_pct, at most 3.5 %  5.17       not judged     not judged -1.67 %, missed schematic CI e86b952
+hys_shift            hys.hys_shift_pct     at most 1 %    0.27       0.021          0.015      0.73 %          schematic CI d0a5392
+alive_time           start.alive_us        at most 20 us  0.91       11.54          0.22       8.46 us         schematic CI d0a5392
+clamp_share          start.clamp_share_pct 95 to 105 %    101.46     101.04         101.26     3.54 %          schematic CI d0a5392
+vr_law               start.vr_law_pct      at most 0.5 %  0.002      0.23           0.69       -0.19 %, missed schematic CI d0a5392
+rising_fall          rising.rising_fall_us at most 15 us  11.90      12.65          5.80       2.35 us         schematic CI d0a5392
+replica_match        rmatch.delay_dev_pct, at most 3.5 %  3.76       not judged     not judged -0.26 %, missed schematic CI d0a5392
                      sigma of 30 seeds
-swing_match          rmatch.swing_dev_pct, at most 1 %    1.12       not judged     not judged -0.12 %, missed schematic CI e86b952
-                     sigma of 30 seeds
-boost_residue        residue.landing_pct,  -10 to 10 %    not judged -13.8 to +12.4 not judged -3.8 %, missed  schematic CI e86b952
+swing_match          rmatch.swing_dev_pct, at most 1 %    1.011      not judged     not judged -0.011 %,       schematic CI d0a5392
+                     sigma of 30 seeds                                                         missed
+boost_residue        residue.landing_pct,  -10 to 10 %    not judged -9.39 to +6.38 not judged 0.61 %          schematic CI d0a5392
                      3 sigma of 30 seeds
-boost_residue_settle residue.settle_us,    at most 120 us not judged 47.8           not judged 72.2 us         schematic residue bench
-                     slowest of 30 seeds   (stretch)                                                                     71cb047
+boost_residue_settle residue.settle_us,    at most 120 us not judged 37.0           not judged 83.0 us         schematic CI d0a5392
+                     slowest of 30 seeds   (stretch)
 ==================== ===================== ============== ========== ============== ========== =============== ========= =============
-
-The boost_residue_settle figure of the CI run is not recorded. The one given is from the residue bench
-before the start-up and the trigger were merged beside the receiver (doc/notes/boost-release.rst).
 
 Replica delay
 -------------
 
 The replica discharges C_D from VTOP to VBOT with the X replica tap, so its delay is C_D n_p U_T ln 16 / I_X
-to first order, with the trigger's latency added (see Delay model). C_D is a cap_cmim of 26.40 x 26.40 um,
+to first order, with the trigger's latency added (see Delay model). C_D is a cap_cmim of 26.57 x 26.57 um,
 centred on the whole-macro wake bench at tt (doc/notes/delay-centring.rst). The delay bench, which runs the
-replica chain alone, reads about 2% below the wake bench, and the cause is not found.
+replica chain alone with the RISING cell and READY at the macro's time, reads 0.28% below the wake bench at
+tt in the CI run of d0a5392 (99.68 against 99.96 us). R_ref is 90% rsil, whose positive temperature
+coefficient offsets the drain leakage of the replica's pixel sink at fast_hot (doc/notes/replica-trigger.rst).
 
 Delay against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The delay bench at tt and 1.2 V, X code 16, gave the following on the schematic at revision c874452
-(``signoff sim signoff/silretinabias.toml delay --corner tt --at temp=0,27,70``, 345 to 382 s of
-simulator time a temperature). supply_shift_pct is the
-delay's change from 1.08 to 1.32 V at that temperature, and repeat_pct the difference of two
+The delay bench at tt and 1.2 V, X code 16, gave the following on the schematic with the cells of revision
+d0a5392 (``signoff sim signoff/silretinabias.toml delay --corner tt --at temp=0,27,70``). supply_shift_pct is
+the delay's change from 1.08 to 1.32 V at that temperature, and repeat_pct the difference of two
 back-to-back delays.
 
 ============ ========= ================ ==========
 Temperature  delay_us  supply_shift_pct repeat_pct
 ============ ========= ================ ==========
-0 C          99.20     0.12             0.53
-27 C         98.17     0.20             0.37
-70 C         94.20     1.04             0.18
+0 C          94.54     0.36             1.87
+27 C         99.68     0.21             1.67
+70 C         103.97    0.69             1.28
 ============ ========= ================ ==========
 
-The delay falls by 5.0% from 0 to 70 C at tt. The delay at the three corners is the delay_spread row.
+The delay rises by 10.0% from 0 to 70 C at tt, the share of rsil in R_ref. The first delay after READY is
+the longer of the two, because READY switches off the bias of the RISING cell on PB
+(doc/notes/delay-centring.rst). The delay at the three corners is the delay_spread row.
 
 Delay against code
 ~~~~~~~~~~~~~~~~~~
@@ -273,7 +254,8 @@ Crossing corners
 ~~~~~~~~~~~~~~~~
 
 The shortest bench of each block ran once at the three crossings of the operating ranges that the sign-off
-corners do not reach (``make crossings``, revision 9eb5789, schematic, doc/crossings.rst). Three figures
+corners do not reach (``make crossings``, revision 9eb5789, schematic, doc/crossings.rst), before R_ref went
+to 90% rsil and the receiver and swing were resized, and it has not been run on the present cells. Three figures
 were missed there: the delay at ff, 1.08 V and 70 C (61.56 us), the difference of two back-to-back delays
 at ff with wcs passives at 0 C (1.29% against 1%), and the droop after the delay at ff, 1.08 V and 70 C
 (2.04% against 2%). The other figures of the delay, dnl, pd, stab and start benches were met there.
@@ -306,7 +288,8 @@ worst DNL, four channels   0.0296 LSB   0.2467 LSB
 unit current               631.47 pA    885.06 pA
 ========================== ============ ============
 
-Both runs are ``signoff sim signoff/silretinabias.toml dnl`` on the schematic at revision c874452. The tap
+Both runs are ``signoff sim signoff/silretinabias.toml dnl`` on the schematic at revision c874452, with
+R_ref at 45% rsil; the CI run of d0a5392 gave a worst DNL of 0.029, 0.051 and 0.279 LSB. The tap
 at slow_cold has not been run at this revision. At fast_hot the worst DNL is the short last step, from
 code 30 to 31, in all four channels. The distribution's NC clamp leaks about 1 nA of the 1.25 nA that biases
 its cascodes there, and they lose headroom at the top codes (doc/notes/pd-gate-load.rst).
@@ -357,7 +340,7 @@ Power-down
 ~~~~~~~~~~
 
 The pd bench holds PD high at fast_hot with all channels at code 16. On the schematic in the CI run of
-e86b952 VDDA drew the pd_current figure above, VDDD 961 nA of logic leakage, and the PD pin 185 nA of gate
+d0a5392 VDDA drew the pd_current figure above, VDDD 961 nA of logic leakage, and the PD pin 185 nA of gate
 current into the NMOS clamps of the cells. The same bench at the crossing corners is in doc/crossings.rst.
 
 ================================== ========================================== ========================
@@ -406,18 +389,18 @@ PCells (``make layout``). The rest of the macro is schematic only.
 .. figure:: core.png
 
    The drawn GDS of ``ref``, ``startup`` and ``rx``, left to right, from ``make layout-png`` at revision
-   c874452.
+   d0a5392.
 
 ========= ========== ========================== =============================== ===================
 Cell      Area (um²) DRC                        LVS                             Extracted wiring
 ========= ========== ========================== =============================== ===================
-ref       35,420     no violation               22 devices and 8 ports match    3,373 fF, 202
-                                                                                resistors
-startup   12,845     no violation               37 devices and 8 ports match    326.6 fF
-rx        13,438     no violation               58 devices and 11 ports match   756 fF
+ref       43,018     no violation               8 ports match, 240 rsil and 2   4,406 fF
+                                                rhigh segments merged
+startup   13,426     no violation               8 ports match                   340 fF
+rx        18,709     no violation               11 ports match                  994 fF
 ========= ========== ========================== =============================== ===================
 
-The figures are from ``signoff run signoff/core.toml`` on the cells of revision c874452. DRC is the kit's
+The figures are from the CI run of revision d0a5392 (``signoff run signoff/core.toml``). DRC is the kit's
 KLayout deck, without density and antenna rules. The core bench (core_wake above) runs the extracted
 reference and start-up with one extracted X receiver tile from the zero-current state
 (doc/notes/extracted-startup.rst). The whole-macro configuration still simulates ref, startup and rx from
@@ -430,17 +413,17 @@ The model (``model/delay.py``, described in ``doc/model.rst``) writes the delay 
 t_D = C_D ΔV / (I_X + I_off) + t_L and takes its parameters from block simulations at the corner that is
 judged. It also gives the delay spread over a 32-pixel row and the fraction of correlator hits for a pulse
 width equal to the delay sigma. The figures are from ``signoff sim signoff/silretinabias.toml model`` at
-revision ac71234, on the schematic, with the C_D given under Replica delay.
+the CI run of revision d0a5392, on the schematic, with the C_D given under Replica delay.
 
 =============================================== ========= ========= =========
 Figure                                          tt        slow_cold fast_hot
 =============================================== ========= ========= =========
-model delay t_D (model_us)                      96.94 us  129.58 us 59.00 us
-first delay of the transistor chain             98.17 us  130.43 us 59.51 us
-second delay of the transistor chain            97.88 us  130.68 us 59.40 us
-trigger latency t_L                             6.36 us   11.29 us  6.12 us
-offset current I_off as a share of I_X          1.79%     0.82%     43.9%
-delay spread over a row, one sigma              7.03%     7.84%     7.50%
+model delay t_D (model_us)                      97.06 us  117.32 us 66.76 us
+first delay of the transistor chain             98.26 us  117.49 us 67.46 us
+second delay of the transistor chain            97.97 us  117.92 us 67.37 us
+trigger latency t_L                             6.49 us   10.64 us  7.79 us
+offset current I_off as a share of I_X          1.79%     0.84%     53.3%
+delay spread over a row, one sigma              6.79%     7.47%     7.90%
 =============================================== ========= ========= =========
 
 The correlator hit fraction for a pulse width equal to the delay sigma is 0.682 at all three corners. The
@@ -461,19 +444,16 @@ Open items
 
 Each item below stands in ``signoff/pending`` with its figures and reasons, which CI prints.
 
-- delay_spread and main_corners are missed at fast_hot, where the replica chain shortens the delay by
-  about 15% more than R_ref C_D accounts for.
-- replica_match and swing_match are missed over 30 seeds at tt.
+- replica_match and swing_match are missed over 30 seeds at tt, after three recorded attempts each.
 - vr_law is missed at fast_hot, and some node of the reference or start-up keeps a state from the
   start-up transient.
-- boost_residue is missed on the merged cells at slow_cold.
 - core_wake is missed on the extracted core at slow_cold and fast_hot.
 - The whole-macro benches run the sequencer as its gate netlist in Icarus, and no whole-macro run uses its
   transistor-level netlist.
 - The CI run takes more simulator time than a two-core machine allows within CI's time.
-- The delay and wake benches disagree at tt by more than the 0.5% that they must keep.
 - The code-1 run gives no settling figure.
-- The crossing runs miss three figures.
+- The crossing runs missed three figures and have not been run on the present cells.
 - RISING's offset can hold it high on a steady supply, which delays READY by N_HOLD cycles.
-- Two back-to-back delays of the delay bench differ by more than 1% at slow_cold.
+- Two back-to-back delays of the delay bench differ by more than 1% at tt and slow_cold, and the droop
+  after the delay is 2.12% at fast_hot against 2%.
 - The models configuration does not yet simulate the extracted core.

@@ -30,59 +30,54 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every figure with its source and run, the power-up sequence and the
-operating conditions.
-
-Figures are from the schematic (transistor level, no layout extracted), from the CI run of revision
-e86b952 on a clean clone (`bash .ci/run`, about 25 minutes on 8 cores), where the later revisions change
-only documents and `signoff/pending`. Unmet rows stand in `signoff/pending` with their reasons, which CI
-prints. That run ended SIGNOFF FAIL only because boost_residue was missed and not yet listed as pending.
+Figures are from the CI run of revision d0a5392 on a clean clone (`bash .ci/run`, about 40 minutes on 8
+cores), on the schematic unless marked extracted. That run ended SIGNOFF FAIL for one reason: the ramp
+bench stopped with "timestep too small" at tt (625 us), so settle_ramp and ready_ramp have no tt figure
+there; the fix and its runs are in doc/notes/ramp-stall.rst. Unmet rows stand in `signoff/pending` with
+their reasons, which CI prints. The datasheet (doc/datasheet.rst) gives every figure with its margin.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| delay_spread | delay.delay_us | 65.65 to 133.65 us | 98.16 | 130.41 | 59.50 **unmet** |
-| delay_supply | delay.supply_shift_pct | at most 5 % | 0.20 | 0.44 | 3.46 |
-| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.029 | 0.050 | 0.246 |
-| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 2.97 | not judged here | not judged here |
+| delay_spread | delay.delay_us | 65.65 to 133.65 us | 99.68 | 118.84 | 68.26 |
+| delay_supply | delay.supply_shift_pct | at most 5 % | 0.21 | 0.70 | 4.04 |
+| dnl | dnl.worst_lsb | at most 0.5 LSB | 0.029 | 0.051 | 0.279 |
+| tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 2.36 | not judged here | not judged here |
 | settle_wake | wake.settle_us | at most 300 us | 163.2 | 174.1 | 162.2 |
-| ready_wake | wake.ready_margin_us | at least 0 us | 119.8 | 119.9 | 119.8 |
-| main_typical | wake.delay_us | 99 to 101 us | 100.13 | not judged here | not judged here |
-| main_corners | wake.delay_us | 65.65 to 133.65 us | 100.13 | 132.16 | 60.54 **unmet** |
-| settle_ramp | ramp.settle_us | at most 300 us | 74.2 | 77.0 | 67.2 |
-| ready_ramp | ramp.ready_margin_us | at least 0 us | 119.8 | 120.0 | 119.8 |
+| ready_wake | wake.ready_margin_us | at least 0 us | 119.8 | 120.0 | 119.8 |
+| main_typical | wake.delay_us | 99 to 101 us | 99.96 | not judged here | not judged here |
+| main_corners | wake.delay_us | 65.65 to 133.65 us | 99.96 | 118.82 | 68.33 |
+| settle_ramp | ramp.settle_us | at most 300 us | stalled | 75.0 | 68.2 |
+| ready_ramp | ramp.ready_margin_us | at least 0 us | stalled | 120.0 | 119.8 |
 | pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 0.70 |
 | pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 0.70 |
-| quiescent | iq.vdda_ua | at most 0.5 uA | 0.459 | not judged here | not judged here |
-| stability | stab.pm_deg | at least 45 deg | 180 (loop gain 0.59) | 180 (0.59) | 180 (0.59) |
-| startup_wake | start.wake_pct | 95 to 105 % | 101.71 | 102.80 | 100.97 |
-| startup_ramp | start.ramp_pct | 95 to 105 % | 99.80 | 98.58 | 100.36 |
-| model_delay, jitter_stretch | model.* | 5 %, 0.5 % | model not built | | |
-| logic_bench, logic_reset | seq.* | 0 | bench not built | | |
-| flow_setup, flow_hold, flow_route | flow.* | 0 ns slack, 0 violations | flow not built | | |
-| core_wake (drawn core) | core.wake_pct | 95 to 105 % | core not drawn | | |
+| quiescent | iq.vdda_ua | at most 0.5 uA | 0.456 | not judged here | not judged here |
+| stability | stab.pm_deg | at least 45 deg | 180 | 180 | 180 |
+| startup_wake | start.wake_pct | 95 to 105 % | 101.63 | 101.52 | 101.30 |
+| startup_ramp | start.ramp_pct | 95 to 105 % | 99.85 | 98.92 | 100.38 |
+| model_delay | model.delay_error_pct | at most 5 % | 1.23 | 0.50 | 1.05 |
+| jitter_stretch | model.jitter_pct, estimate from .noise | at most 0.5 % (stretch) | 0.32 | 0.31 | 0.28 |
+| logic_bench, logic_reset | seq.failures, seq.reset_unknowns | 0 | 0, 0 | | |
+| flow_setup, flow_hold, flow_route | flow.* | at least 0 ns, 0 violations | 798.0 ns, 0.05 ns, 0 | | |
+| core_wake | core.wake_pct, extracted | 95 to 105 % | 97.70 | 72.42 **unmet** | 107.85 **unmet** |
 
 Rows of the project's own:
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| hys_shift | hys.hys_shift_pct | at most 1 % | 0.13 | 0.19 | 0.011 |
-| alive_time | start.alive_us | at most 20 us | 0.88 | 11.38 | 0.22 |
-| clamp_share | start.clamp_share_pct | 95 to 105 % | 101.53 | 101.96 | 100.94 |
-| vr_law | start.vr_law_pct | at most 0.5 % | 0.36 | 0.34 | 0.73 **unmet** |
-| rising_fall | rising.rising_fall_us | at most 15 us | 11.90 | 14.79 | 4.86 |
-| replica_match | rmatch.delay_dev_pct, sigma of 30 seeds | at most 3.5 % | 5.17 **unmet** | | |
-| swing_match | rmatch.swing_dev_pct, sigma of 30 seeds | at most 1 % | 1.12 **unmet** | | |
-| boost_residue | residue.landing_pct, 3 sigma of 30 seeds | -10 to 10 % | | -13.8 to 12.4 **unmet** | |
+| hys_shift | hys.hys_shift_pct | at most 1 % | 0.27 | 0.021 | 0.015 |
+| alive_time | start.alive_us | at most 20 us | 0.91 | 11.54 | 0.22 |
+| clamp_share | start.clamp_share_pct | 95 to 105 % | 101.46 | 101.04 | 101.26 |
+| vr_law | start.vr_law_pct | at most 0.5 % | 0.002 | 0.23 | 0.69 **unmet** |
+| rising_fall | rising.rising_fall_us | at most 15 us | 11.90 | 12.65 | 5.80 |
+| replica_match | rmatch.delay_dev_pct, sigma of 30 seeds | at most 3.5 % | 3.76 **unmet** | | |
+| swing_match | rmatch.swing_dev_pct, sigma of 30 seeds | at most 1 % | 1.011 **unmet** | | |
+| boost_residue | residue.landing_pct, 3 sigma of 30 seeds | -10 to 10 % | | -9.39 to 6.38 | |
 
-The dnl figure at fast_hot rose from 0.165 to 0.245 LSB with the receiver's
-rework, because the distribution's NC clamp leaks about 1 nA of its 1.25 nA bias there. A supply-rise
-detector (RISING) holds the taps clamped until a supply ramp ends, so READY follows the columns' settling
-after a 1 ms ramp. Its offset can hold it high on a steady supply on some dies, and the sequencer then
-waits 1,023 cycles before it goes on (doc/notes/rising.rst). With PD high at fast_hot the PD pin draws
-185 nA of gate current and VDDD 961 nA of logic leakage, against 531 nA into PD before the receiver's
-clamp rework (doc/notes/pd-gate-load.rst).
-The code-1 run at slow_cold and the crossing corners are make targets outside CI
-(doc/notes/code1-settling.rst, `make crossings`).
+The drawn core (doc/core.png, `make layout`) is DRC clean and LVS matched: ref 43,018 um2, startup
+13,426 um2, rx 18,709 um2. The models configuration still simulates those cells from their schematics
+(`signoff/pending`, extracted-models). The four planted faults (start-up injector, RISING capacitor,
+sequencer synchroniser, replica reset switch) and the layout fault are caught. The run summed 9,424 s of
+simulator time.
 
 ## Design
 
@@ -99,8 +94,8 @@ kept in doc/design_review.rst. Design failures and their fixes are in doc/notes/
 The whole-macro benches (wake, ramp, pd, iq) run the sequencer as its synthesised gate netlist in Icarus
 through XSPICE d_cosim, because at transistor level the 1 MHz clock costs about 22 s of CPU for each
 simulated microsecond of the whole macro. The sequencer's 1 MHz clock is a digital source inside its co-simulation wrapper, because
-an analog clock edge forced about 25 time points of the whole macro, so a wake run takes about 12 minutes
-and a ramp run about 8 minutes a corner (doc/notes/sequencer-cpu-time.rst). A whole-macro run with the transistor-level
+an analog clock edge forced about 25 time points of the whole macro, so a wake run took 857 to 936 s
+and a ramp run 884 to 965 s a corner in the CI run of d0a5392 (doc/notes/sequencer-cpu-time.rst). A whole-macro run with the transistor-level
 sequencer stays open in signoff/pending.
 
 | Port | Direction | Description |
