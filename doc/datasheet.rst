@@ -270,8 +270,7 @@ reference's unit is therefore set by device counts alone.
 .. figure:: dac.png
 
    Tap currents of the four channels against code, and their DNL, from the dnl bench at tt on the
-   schematic (``signoff sim signoff/silretinabias.toml dnl --corner tt``, revision c874452, drawn by
-   ``doc/plots.py``). The four channels lie on one another, because the bench draws no mismatch.
+   schematic in the CI run of revision d0a5392, drawn by ``doc/plots.py``. The four channels lie on one another, because the bench draws no mismatch.
 
 The dnl bench sweeps the codes as a DC sweep. Its X tap at the lowest codes and at code 16 and 31 was:
 
@@ -435,9 +434,19 @@ Plots
 
 ``make plots`` runs the wake and dnl benches at tt, the delay bench at the three corners and the delay bench
 at tt over 0, 27 and 70 C, about 50 minutes of simulator time outside CI, and draws ``doc/wake.png``,
-``doc/dac.png`` and ``doc/delay.png`` with ``doc/plots.py``. Only ``doc/dac.png`` is committed, from the
-run named in its caption. The wake run and the delay run at the three corners have not been made for the
-plots, so ``doc/wake.png`` and ``doc/delay.png`` are not committed.
+``doc/dac.png`` and ``doc/delay.png`` with ``doc/plots.py``. The committed plots were drawn by
+``doc/plots.py`` from the CI run of revision d0a5392 (wake, dnl and delay) and from the temperature sweep
+of the delay bench named under Delay against temperature.
+
+.. figure:: wake.png
+
+   Whole-macro wake at tt, schematic: the current of each column's 127 pixels and READY, from PD falling
+   at 30 us (wake bench, CI run of d0a5392).
+
+.. figure:: delay.png
+
+   Replica delay at X code 16 at the three corners (delay bench, CI run of d0a5392) and against
+   temperature at tt, with the bounds of delay_spread.
 
 Open items
 ----------
