@@ -133,7 +133,8 @@ nearest bound, negative where the row is missed. Unless the Run column says othe
 from the CI run of revision d0a5392 on a clean clone, on the schematic (transistor level) for every cell
 except where the source says extracted layout. "not judged" marks a corner at which the row is not run.
 In that run the ramp bench stopped with "timestep too small" at tt, so settle_ramp and ready_ramp have no
-tt figure from it (doc/notes/ramp-stall.rst).
+tt figure from it. With the step cap lowered from 100 to 70 ns the tt run gave 74.19 us and 119.81 us
+(doc/notes/ramp-stall.rst).
 
 Locked rows
 ~~~~~~~~~~~

@@ -83,3 +83,12 @@ currents still follow the rising supply. The level detector in ``cells/startup.s
 reached about 80% of its value, which happens well below the final supply, so the count is not held
 until the supply has finished rising. This is a matter for the start-up and the sequencer and was not
 changed.
+
+Stall at tt with R_ref at 90% rsil
+----------------------------------
+
+In the CI run of revision d0a5392 the ramp bench stopped again at tt, at 625.25 us with VDDA near 0.75 V,
+after the same vmax warnings of the reference's rsil and rhigh, while slow_cold and fast_hot ran. A scratch
+copy with gear's order held at 2 stopped at the same time point. With the step capped at 70 ns the tt run
+went through and gave settle_us 74.19 and ready_margin_us 119.81 in 932 s of analysis time, and with a
+50 ns cap the same figures in 1,262 s. The bench now caps the step at 70 ns.

@@ -33,7 +33,8 @@ SystemVerilog sequencer holds the taps clamped after PD falls and raises READY a
 Figures are from the CI run of revision d0a5392 on a clean clone (`bash .ci/run`, about 40 minutes on 8
 cores), on the schematic unless marked extracted. That run ended SIGNOFF FAIL for one reason: the ramp
 bench stopped with "timestep too small" at tt (625 us), so settle_ramp and ready_ramp have no tt figure
-there; the fix and its runs are in doc/notes/ramp-stall.rst. Unmet rows stand in `signoff/pending` with
+there. With the step cap lowered from 100 to 70 ns the tt run went through (settle_ramp 74.19 us,
+ready_ramp 119.81 us, `signoff sim` at revision d0a5392 with the new cap), see doc/notes/ramp-stall.rst. Unmet rows stand in `signoff/pending` with
 their reasons, which CI prints. The datasheet (doc/datasheet.rst) gives every figure with its margin.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
@@ -46,8 +47,8 @@ their reasons, which CI prints. The datasheet (doc/datasheet.rst) gives every fi
 | ready_wake | wake.ready_margin_us | at least 0 us | 119.8 | 120.0 | 119.8 |
 | main_typical | wake.delay_us | 99 to 101 us | 99.96 | not judged here | not judged here |
 | main_corners | wake.delay_us | 65.65 to 133.65 us | 99.96 | 118.82 | 68.33 |
-| settle_ramp | ramp.settle_us | at most 300 us | stalled | 75.0 | 68.2 |
-| ready_ramp | ramp.ready_margin_us | at least 0 us | stalled | 120.0 | 119.8 |
+| settle_ramp | ramp.settle_us | at most 300 us | stalled (74.19 with a 70 ns cap) | 75.0 | 68.2 |
+| ready_ramp | ramp.ready_margin_us | at least 0 us | stalled (119.81 with a 70 ns cap) | 120.0 | 119.8 |
 | pd_current | pd.vdda_na | at most 20 nA | not judged here | not judged here | 0.70 |
 | pd_current_stretch | pd.vdda_na | at most 5 nA (stretch) | not judged here | not judged here | 0.70 |
 | quiescent | iq.vdda_ua | at most 0.5 uA | 0.456 | not judged here | not judged here |
