@@ -91,4 +91,6 @@ In the CI run of revision d0a5392 the ramp bench stopped again at tt, at 625.25 
 after the same vmax warnings of the reference's rsil and rhigh, while slow_cold and fast_hot ran. A scratch
 copy with gear's order held at 2 stopped at the same time point. With the step capped at 70 ns the tt run
 went through and gave settle_us 74.19 and ready_margin_us 119.81 in 932 s of analysis time, and with a
-50 ns cap the same figures in 1,262 s. The bench now caps the step at 70 ns.
+50 ns cap the same figures in 1,262 s. The bench now caps the step at 70 ns. At that cap slow_cold gave
+settle_us 75.01 and ready_margin_us 120.00, and fast_hot 68.18 and 119.82, the figures of the 100 ns runs
+of the CI (``signoff sim`` at the cells of d0a5392, schematic).
