@@ -66,7 +66,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT_CELLS:%=build/gds/%.gds) doc/core.png 800
 
 # outside CI, about 50 minutes of simulator time: doc/wake.png, doc/dac.png and doc/delay.png
-# signoff sim exits 1 when a row is missed, as delay_spread is at fast_hot, so its status is ignored here and
+# signoff sim exits 1 when any row is missed, so its status is ignored here and
 # doc/plots.py fails on any record or figure that a run did not leave
 plots: rtl
 	-signoff sim signoff/silretinabias.toml wake dnl --corner tt --out build/plots/tt
