@@ -139,36 +139,48 @@ tt figure from it. With the step cap lowered from 100 to 70 ns the tt run gave 7
 Locked rows
 ~~~~~~~~~~~
 
-============ ====================== ================== ============ ========== ========== ================ ================= ===================
-Row          Figure                 Limit              tt           slow_cold  fast_hot   Margin           Source            Run
-============ ====================== ================== ============ ========== ========== ================ ================= ===================
-delay_spread delay.delay_us         65.65 to 133.65 us 99.68        118.84     68.26      2.61 us          schematic         CI d0a5392
-delay_supply delay.supply_shift_pct at most 5 %        0.21         0.70       4.04       0.96 %           schematic         CI d0a5392
-dnl          dnl.worst_lsb          at most 0.5 LSB    0.029        0.051      0.279      0.221 LSB        schematic         CI d0a5392
-tap_match    match.tap_dev_pct,     at most 4 %        2.36         not judged not judged 1.64 %           schematic         CI d0a5392
+============ ====================== ================== ============ ====================== ========== ================ ================= ===================
+Row          Figure                 Limit              tt           slow_cold              fast_hot   Margin           Source            Run
+============ ====================== ================== ============ ====================== ========== ================ ================= ===================
+delay_spread delay.delay_us         65.65 to 133.65 us 99.68        118.84                 68.26      2.61 us          schematic         CI d0a5392
+delay_supply delay.supply_shift_pct at most 5 %        0.21         0.70                   4.04       0.96 %           schematic,        CI d0a5392
+                                                                                                                       replica chain of
+                                                                                                                       the delay bench
+dnl          dnl.worst_lsb          at most 0.5 LSB    0.029        0.051                  0.279      0.221 LSB        schematic         CI d0a5392
+tap_match    match.tap_dev_pct,     at most 4 %        2.36         not judged             not judged 1.64 %           schematic         CI d0a5392
              sigma of 30 seeds
-settle_wake  wake.settle_us         at most 300 us     163.2        174.1      162.2      126.0 us         schematic         CI d0a5392
-ready_wake   wake.ready_margin_us   at least 0 us      119.8        120.0      119.8      119.8 us         schematic         CI d0a5392
-settle_ramp  ramp.settle_us         at most 300 us     stalled      75.0       68.2       225.0 us         schematic         CI d0a5392
-ready_ramp   ramp.ready_margin_us   at least 0 us      stalled      120.0      119.8      119.8 us         schematic         CI d0a5392
-pd_current   pd.vdda_na             at most 20 nA      not judged   not judged 0.70       19.30 nA         schematic         CI d0a5392
-quiescent    iq.vdda_ua             at most 0.5 uA     0.456        not judged not judged 0.044 uA         schematic         CI d0a5392
-main_typical wake.delay_us          99 to 101 us       99.96        not judged not judged 0.96 us          schematic         CI d0a5392
-main_corners wake.delay_us          65.65 to 133.65 us 99.96        118.82     68.33      2.68 us          schematic         CI d0a5392
-stability    stab.pm_deg            at least 45 deg    180          180        180        no crossover     schematic         CI d0a5392
-startup_wake start.wake_pct         95 to 105 %        101.63       101.52     101.30     3.37 %           schematic         CI d0a5392
-startup_ramp start.ramp_pct         95 to 105 %        99.85        98.92      100.38     3.92 %           schematic         CI d0a5392
-model_delay  model.delay_error_pct  at most 5 %        1.23         0.50       1.05       3.77 %           model against the CI d0a5392
-                                                                                                           schematic chain
-logic_bench  seq.failures           0                  0            not judged not judged 0                RTL and gate      CI d0a5392
-                                                                                                           netlist, Icarus
-logic_reset  seq.reset_unknowns     0                  0            not judged not judged 0                RTL and gate      CI d0a5392
-                                                                                                           netlist, Icarus
-flow_setup   flow.setup_slack_ns    at least 0 ns      798.0        not judged not judged 798.0 ns         routed sequencer  CI d0a5392
-flow_hold    flow.hold_slack_ns     at least 0 ns      0.05         not judged not judged 0.05 ns          routed sequencer  CI d0a5392
-flow_route   flow.route_violations  0                  0            not judged not judged 0                routed sequencer  CI d0a5392
-core_wake    core.wake_pct          95 to 105 %        97.70        72.42      107.85     -22.58 %, missed extracted layout  CI d0a5392
-============ ====================== ================== ============ ========== ========== ================ ================= ===================
+settle_wake  wake.settle_us         at most 300 us     163.2        174.1; fails with ref, 162.2      126.0 us         schematic         CI d0a5392
+                                                                    startup and rx
+                                                                    extracted
+ready_wake   wake.ready_margin_us   at least 0 us      119.8        120.0; fails with ref, 119.8      119.8 us         schematic         CI d0a5392
+                                                                    startup and rx
+                                                                    extracted
+settle_ramp  ramp.settle_us         at most 300 us     stalled      75.0                   68.2       225.0 us         schematic         CI d0a5392
+ready_ramp   ramp.ready_margin_us   at least 0 us      stalled      120.0                  119.8      119.8 us         schematic         CI d0a5392
+pd_current   pd.vdda_na             at most 20 nA      not judged   not judged             0.70       19.30 nA         schematic         CI d0a5392
+quiescent    iq.vdda_ua             at most 0.5 uA     0.456        not judged             not judged 0.044 uA         schematic         CI d0a5392
+main_typical wake.delay_us          99 to 101 us       99.96        not judged             not judged 0.96 us          schematic         CI d0a5392
+main_corners wake.delay_us          65.65 to 133.65 us 99.96        118.82                 68.33      2.68 us          schematic         CI d0a5392
+stability    stab.pm_deg            at least 45 deg    180          180                    180        no crossover     schematic         CI d0a5392
+startup_wake start.wake_pct         95 to 105 %        101.63       101.52                 101.30     3.37 %           schematic         CI d0a5392
+startup_ramp start.ramp_pct         95 to 105 %        99.85        98.92                  100.38     3.92 %           schematic         CI d0a5392
+model_delay  model.delay_error_pct  at most 5 %        1.23         0.50                   1.05       3.77 %           model against the CI d0a5392
+                                                                                                                       schematic chain
+logic_bench  seq.failures           0                  0            not judged             not judged 0                RTL and gate      CI d0a5392
+                                                                                                                       netlist, Icarus
+logic_reset  seq.reset_unknowns     0                  0            not judged             not judged 0                RTL and gate      CI d0a5392
+                                                                                                                       netlist, Icarus
+flow_setup   flow.setup_slack_ns    at least 0 ns      798.0        not judged             not judged 798.0 ns         routed sequencer  CI d0a5392
+flow_hold    flow.hold_slack_ns     at least 0 ns      0.05         not judged             not judged 0.05 ns          routed sequencer  CI d0a5392
+flow_route   flow.route_violations  0                  0            not judged             not judged 0                routed sequencer  CI d0a5392
+core_wake    core.wake_pct          95 to 105 %        97.70        72.42                  107.85     -22.58 %, missed extracted layout  CI d0a5392
+============ ====================== ================== ============ ====================== ========== ================ ================= ===================
+
+With ref, startup and rx extracted, settle_wake and ready_wake fail at slow_cold: the columns have not
+settled 300 us after PD falls, and READY rises before they do. With the drawn core extracted, the reference
+starts later and is pulled low when CLAMP falls, so the columns settle later than these schematic figures at
+every corner. The delay_supply figures come from the replica chain of the delay bench; the whole macro
+shifts more at tt and slow_cold, within the limit.
 
 A stability figure of 180 deg means that the loop gain stays below unity at every frequency. The seq
 bench runs the sequencer's self-checking testbench (14,948 checks on each view) with
@@ -314,8 +326,8 @@ current stays within a given share of its tap has not been simulated.
 Settling against code
 ---------------------
 
-The settling rows above are measured at code 16 on all channels, where the columns settle within the
-READY count at the three corners. Each node of a channel is charged by a current proportional to its code, so
+The settling rows above are measured at code 16 on all channels, where on the schematic the columns
+settle within the READY count at the three corners. Each node of a channel is charged by a current proportional to its code, so
 code c settles about 16/c times slower than code 16, and the sequencer's count follows that in powers of
 two. The code-1 case has one whole-macro run at slow_cold (``make code1``, revision 330f4dc, schematic,
 before the receiver's boost rework, 1,844 s of simulator time).
@@ -341,7 +353,8 @@ Power-down
 
 The pd bench holds PD high at fast_hot with all channels at code 16. On the schematic in the CI run of
 d0a5392 VDDA drew the pd_current figure above, VDDD 961 nA of logic leakage, and the PD pin 185 nA of gate
-current into the NMOS clamps of the cells. The same bench at the crossing corners is in doc/crossings.rst.
+current into the NMOS clamps of the cells. The 961 nA leaves out the sequencer's own cells, because that
+bench runs the sequencer as a logic model. The same bench at the crossing corners is in doc/crossings.rst.
 
 ================================== ========================================== ========================
 Block                              Power-down current at fast_hot             Source and run

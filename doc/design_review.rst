@@ -109,6 +109,17 @@ No Failing case                                            Severity  Repair     
                                                                      high, ramp ramps both supplies with PD low
 == ======================================================= ========= ========================================================== ==========================================
 
+Whole macro with the drawn core
+-------------------------------
+
+== ======================================================= ========= ========================================================== ==========================================
+No Failing case                                            Severity  Repair                                                     Cover
+== ======================================================= ========= ========================================================== ==========================================
+38 With ref, startup and rx extracted, the columns have    serious   none yet; the documents mark settle_wake and ready_wake    extracted-models in signoff/pending
+   not settled 300 us after PD at slow_cold, and READY               failing there
+   rises first
+== ======================================================= ========= ========================================================== ==========================================
+
 Cases of the second review of the plan
 --------------------------------------
 

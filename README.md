@@ -40,11 +40,11 @@ their reasons, which CI prints. The datasheet (doc/datasheet.rst) gives every fi
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | delay_spread | delay.delay_us | 65.65 to 133.65 us | 99.68 | 118.84 | 68.26 |
-| delay_supply | delay.supply_shift_pct | at most 5 % | 0.21 | 0.70 | 4.04 |
+| delay_supply | delay.supply_shift_pct, the delay bench's replica chain (the whole macro shifts more at tt and slow_cold, within the limit) | at most 5 % | 0.21 | 0.70 | 4.04 |
 | dnl | dnl.worst_lsb | at most 0.5 LSB | 0.029 | 0.051 | 0.279 |
 | tap_match | match.tap_dev_pct, sigma of 30 seeds | at most 4 % | 2.36 | not judged here | not judged here |
-| settle_wake | wake.settle_us | at most 300 us | 163.2 | 174.1 | 162.2 |
-| ready_wake | wake.ready_margin_us | at least 0 us | 119.8 | 120.0 | 119.8 |
+| settle_wake | wake.settle_us | at most 300 us | 163.2 | 174.1; **fails** with ref, startup and rx extracted | 162.2 |
+| ready_wake | wake.ready_margin_us | at least 0 us | 119.8 | 120.0; **fails** with ref, startup and rx extracted | 119.8 |
 | main_typical | wake.delay_us | 99 to 101 us | 99.96 | not judged here | not judged here |
 | main_corners | wake.delay_us | 65.65 to 133.65 us | 99.96 | 118.82 | 68.33 |
 | settle_ramp | ramp.settle_us | at most 300 us | stalled (74.19 with a 70 ns cap) | 75.0 | 68.2 |
@@ -60,6 +60,11 @@ their reasons, which CI prints. The datasheet (doc/datasheet.rst) gives every fi
 | logic_bench, logic_reset | seq.failures, seq.reset_unknowns | 0 | 0, 0 | | |
 | flow_setup, flow_hold, flow_route | flow.* | at least 0 ns, 0 violations | 798.0 ns, 0.05 ns, 0 | | |
 | core_wake | core.wake_pct, extracted | 95 to 105 % | 97.70 | 72.42 **unmet** | 107.85 **unmet** |
+
+With ref, startup and rx extracted, settle_wake and ready_wake fail at slow_cold: the columns have not
+settled 300 us after PD falls, and READY rises before they do. With the drawn core extracted, the reference
+starts later and is pulled low when CLAMP falls, so the columns settle later than these schematic figures at
+every corner.
 
 Rows of the project's own:
 
