@@ -179,8 +179,8 @@ core_wake    core.wake_pct          95 to 105 %        97.70        72.42       
 With ref, startup and rx extracted, settle_wake and ready_wake fail at slow_cold: the columns have not
 settled 300 us after PD falls, and READY rises before they do. With the drawn core extracted, the reference
 starts later and is pulled low when CLAMP falls, so the columns settle later than these schematic figures at
-every corner. The delay_supply figures come from the replica chain of the delay bench; the whole macro
-shifts more at tt and slow_cold, within the limit.
+every corner. The whole macro shifts more than the delay_supply figures at tt and slow_cold, within the
+limit.
 
 A stability figure of 180 deg means that the loop gain stays below unity at every frequency. The seq
 bench runs the sequencer's self-checking testbench (14,948 checks on each view) with
